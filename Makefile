@@ -1,0 +1,65 @@
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+IVERILOG ?= iverilog
+
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+RTL := rtl/trit_encoder.sv
+
+.PHONY: all netlist rtl test logic-reset signoff ci review drift-mismatch clean
+
+all: netlist rtl
+
+netlist: $(NETLISTS)
+
+# xschem needs a user folder when HOME is empty, and a memory undo buffer when
+# several netlisters start at once
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(dir $@)) $< >$@.log 2>&1
+	@grep -q '^\.subckt $*' $@ || { cat $@.log; echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
+
+rtl: build/rtl/trit_encoder_cosim.vvp
+
+build/rtl/trit_encoder_cosim.vvp: sim/trit_encoder_cosim.sv $(RTL)
+	@mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -Wall -o $@ $^
+
+build/rtl/trit_encoder_tb.vvp: tests/rtl/trit_encoder_tb.sv $(RTL)
+	@mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -Wall -o $@ $^
+
+build/rtl/trit_encoder_reset_tb.vvp: tests/rtl/trit_encoder_reset_tb.sv $(RTL)
+	@mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -Wall -o $@ $^
+
+# reset test in Icarus, for the logic_reset bench
+logic-reset: build/rtl/trit_encoder_reset_tb.vvp
+	@vvp -n $<
+
+test: all build/rtl/trit_encoder_tb.vvp
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/pastrit.toml
+
+# the README's test command
+ci: test signoff
+
+# design review runs, outside CI; doc/design_review.rst records their results
+review: all
+	signoff sim review/pastrit_review.toml trim_curve --corner tt --at temp=-40,27,125
+	signoff sim review/pastrit_review.toml decision_time --corner ss_cold
+	signoff sim review/pastrit_review.toml duty --corner tt
+	signoff sim review/pastrit_review.toml previous_symbol --corner ss_cold
+	signoff sim review/pastrit_review.toml supply_step_tied --corner tt
+
+# trimmed drift over mismatch, at the four extremes of temperature and supply
+drift-mismatch: all
+	signoff sim signoff/pastrit.toml drift --corner tt --samples 30
+
+clean:
+	rm -rf build

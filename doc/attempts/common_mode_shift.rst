@@ -1,0 +1,39 @@
+Common-mode shift
+=================
+
+The specification holds the threshold to 3 mV of movement as both lines shift
+together by up to 200 mV from their rails. The common_mode bench trims both
+comparators to +-15 mV and to +-28.5 mV by successive approximation, then
+bisects both thresholds through both networks at shifts of -200, 0 and
++200 mV, and prints the largest movement of either comparator from its value at
+no shift. It also prints the sampling gain of each side and the bus-minus-top
+difference ahead of the clock edge.
+
+Attempt 1
+---------
+
+Design: the first assembled front end (the same as attempt 1 of the trimmed
+drift).
+
+Run: ``signoff sim signoff/pastrit.toml common_mode --corner tt`` (schematic).
+
+=========================== =========
+Figure                      Value
+=========================== =========
+movement at +-15 mV trim    4.95 mV
+movement at +-28.5 mV trim  6.28 mV
+alpha_p, alpha_n            0.8522, 0.8514
+alpha_p - alpha_n           0.10 %
+=========================== =========
+
+The sampling gains match within 0.1 %, so the networks do not cause the
+movement. The comparators kick both tops down by about 20 mV in common mode as
+they start to integrate, and the part of the kick that the two bottom-plate
+paths turn into a difference reads as an input. The tracking gates' on
+resistance changes with the line level, and the comparators' input common
+mode runs from 0.72 to 1.06 V, so the kick and its conversion both follow the
+shift. The movement grows with the trim word, which points at the same clock
+edge burst that makes the trimmed drift follow the supply.
+
+Next: cut the kick at its source, the tail node's charge sharing at the clock
+edge, and repeat at all three corners.

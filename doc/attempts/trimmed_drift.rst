@@ -1,0 +1,42 @@
+Trimmed drift
+=============
+
+The specification holds the threshold within 8 mV of its +-15 mV target from
+-40 to 125 C and from 1.62 to 1.98 V, after a trim at 27 C and 1.8 V at the
+same process corner. The drift bench trims both comparators by successive
+approximation at 27 C and 1.8 V and then bisects both thresholds at each
+combination of temperature and supply, through both networks.
+
+Attempt 1
+---------
+
+Design: the first assembled front end, with continuous trim slices, the tail
+clock switch above the tail source, and matched bottom-plate tracking gates.
+
+Run: ``signoff sim signoff/pastrit.toml drift --corner tt`` (schematic).
+
+=================== ========== ========== ==========
+Condition           A (mV)     B (mV)     error (mV)
+=================== ========== ========== ==========
+-40 C, 1.62 V       +20.75     -25.50     10.50
+-40 C, 1.98 V       +13.59     -12.16     2.84
+125 C, 1.62 V       +14.78     -19.53     4.53
+125 C, 1.98 V       +10.66     -11.78     4.34
+=================== ========== ========== ==========
+
+Trim words were 144 for comparator A and 97 for comparator B. The error follows
+the supply far more than the temperature: at -40 C the injected part of both
+thresholds grows by about half from 1.98 V to 1.62 V, where the budget allows
+1 mV for supply in all. With the tail switch above the tail source, the tail
+source's drain sits at ground through reset, so the tail node shares charge
+with it at the clock edge and the pair draws a burst of current before it
+settles to the tail current. The burst carries the pair's differential current
+but not the slices', and its size follows the input common mode (VDD/2) and
+the tail node level, so the gain of the injected current falls as VDD rises.
+A version with the switch below the tail source avoided the burst, but its
+tail source's gate capacitance then pulled the tail bias down at the edge and
+multiplied the trim gain near mid-code by about six.
+
+Next: hold the tail source's drain at the tail level through reset without a
+static current, or take the trim gain from a ratio that the burst cannot
+change, and repeat the drift bench at all three corners.

@@ -1,0 +1,92 @@
+pastrit receiver front end
+==========================
+
+pastrit slices 10 Mbaud ternary symbols that ride on the two lines of a power
+harness. The positive line sits near VDD and the negative line near VSS, and a
+symbol is the differential deviation of the lines from their rails, taken
+against VDD as it was when the sampling capacitors' top plates were released::
+
+    d = (V(LINEP) - VDD_release) - V(LINEN),   d in {+30, 0, -30} mV
+
+Each line has a 500 fF MIM sampling capacitor. Its bottom plate is preset to
+the rail that its line sits on while its top plate is held at VCM. The top
+plates are released, and transmission gates then move the bottom plates onto
+the lines, so the tops carry only each line's deviation from its rail and a
+shift common to both lines cancels. Two such networks alternate each clock
+period. Two StrongARM comparators share the networks' buses, each trimmed by an
+8-bit current injected at its input pair, and each drives a NAND latch. The
+trit encoder is symmetric in the two comparators and flags the invalid codes.
+
+The design is in SKY130 1.8 V devices and runs from 1.62 to 1.98 V and from
+-40 to 125 C, with a 10 MHz clock and a mid-rail reference from the bench.
+
+Ports
+-----
+
+============================ ========= ===================================================
+Port                         Direction Function
+============================ ========= ===================================================
+VDD, VSS                     supply    1.62 to 1.98 V
+LINEP, LINEN                 input     harness lines, near VDD and near VSS, up to 200 mV
+                                       beyond or inside either rail
+VCM                          input     mid-rail reference, VDD/2
+CLK                          input     10 MHz, 50 % duty
+RSTB                         input     phase generator and encoder reset, active low
+TRIMA[7:0], TRIMB[7:0]       input     trim words, offset binary: 0 lowest threshold,
+                                       255 highest
+QA, QA_N, QB, QB_N           output    latch outputs
+DEC_A, DEC_B                 output    comparator has decided
+TRIT_POS, TRIT_NEG, INVALID  output    encoder outputs, registered on the falling CLK edge
+============================ ========= ===================================================
+
+Operation
+---------
+
+Network X is compared while network Y is prepared, and the roles swap at every
+falling CLK edge. CLKC follows CLK up and falls at least 3 ns after it, so the
+encoder registers the latches and DEC before the comparators reset. After each
+falling edge the phase generator opens X's bus switches and closes Y's while
+Y's tops are still held at VCM, then opens X's tracking gates and presets X,
+then releases Y's tops, then its bottom presets, and then closes Y's tracking
+gates. Y tracks the lines until CLKC rises 50 ns after its symbol began.
+
+=== === =========================
+QA  QB  Output
+=== === =========================
+1   1   +1 (TRIT_POS)
+1   0   0
+0   1   0
+0   0   -1 (TRIT_NEG)
+=== === =========================
+
+INVALID = (QA and QA_N) or (QB and QB_N) or not DEC_A or not DEC_B, and it
+forces both trit outputs low. Either comparator may hold the positive
+threshold.
+
+A line step that arrives after the tops are released reads as data. A step on
+the VDD pin alone is a supply disturbance, which the supply_step bench holds to
+3 mV of threshold shift.
+
+Production trim
+---------------
+
+Each comparator's threshold is set by its trim word,
+threshold(code) = [Vos + 2 n kT/q atanh(dI/Itail)] / alpha with
+dI = Iu (2 code - 255). The tester runs these steps at 27 C and 1.8 V:
+
+1. Apply VDD, VCM and CLK, hold RSTB low for at least 1 us after VDD settles,
+   then release it.
+2. Set TRIMB to 128. Drive the lines with d = +15 mV.
+3. For bit 7 down to bit 0 of TRIMA: set the bit, collect an odd number of
+   decisions from QA (63 by default, taken on consecutive periods so that both
+   networks vote), and keep the bit when most of them read 1.
+4. Read the vote fractions at the found code and at the next code, and keep the
+   code whose fraction lies nearer one half.
+5. Set TRIMA to 128, drive d = -15 mV, and repeat steps 3 and 4 for TRIMB
+   with QB.
+6. Store both words in the trim registers.
+
+The simulation benches run the same search with one decision through each
+network per trial bit, since their comparators are free of noise, and they
+search both words in the same run, comparator A on +15 mV in one period and
+comparator B on -15 mV in another. A split vote keeps the bit off.

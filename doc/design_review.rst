@@ -1,0 +1,151 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it
+and read only the requirements and the plan. They worked concrete cases by
+hand, recomputed the budgets, and reported the faults that they could show.
+The plan was fixed for each finding, and a second reading of the plan added
+the two bench cases at the end of the table. Each row names the case, its
+severity, the fix, the test or run that covers it, and its result as run now.
+
+Results come from the schematic (every cell is transistors, with estimated
+wire loads), through ``signoff sim`` at the named corner or from the whole run
+of ``make ci`` that the README's results table names. Runs marked "make
+review" are design review runs outside CI, recorded here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 24 18 16
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Result as run now
+   * - R1
+     - Trim currents that copy the PTAT tail make the injected part PTAT, so a
+       die with -4 mV of offset drifts 6.2 mV at 125 C after trim.
+     - serious
+     - The tail stays on the constant-gm PTAT current, and the slices take a
+       temperature-flat current (a PTAT copy plus Vgs/R on the same resistor
+       type), with 255 Iu set to about 0.9 Itail at -40 C.
+     - trimmed_drift row; ``make review`` trim_curve at -40, 27 and 125 C, which
+       prints the injected part against its 27 C value; ``make drift-mismatch``.
+     - Missed. The injected part is not flat: against 27 C it is 1.13 to 1.15
+       at -40 C and 0.88 to 0.89 at 125 C at codes 0 and 255 (trim_curve, tt,
+       schematic). The slice current falls 8 % from -40 to 125 C and the
+       atanh steepens when cold. trimmed_drift: see the results table.
+       ``make drift-mismatch`` has not been run.
+   * - R2
+     - Slice drain capacitance on the integrating nodes reverses the trim at
+       high codes.
+     - serious
+     - Slices reach the drains through one cascode on each side, so both
+       drains carry the same capacitance at every code.
+     - ``make review``: trim_curve at codes 0, 64, 127, 128, 192 and 255, and
+       decision_time at ss_cold at codes 0, 128 and 255.
+     - Met. The curve is monotonic with the right sign at -40, 27 and 125 C.
+       At 27 C the ends are +83.7/+84.7 mV and -83.1/-83.9 mV from mid-code,
+       13 to 15 % above the formula with n = 1.4, 255 Iu = 0.70 Itail and
+       alpha = 0.852 (73.7 mV). Decision time with 5 mV overdrive at ss_cold is
+       2.64 ns at worst, against 30 ns.
+   * - R3
+     - The tail node floats up in reset and gives the slices a head start, so
+       the trim sets the threshold instead of the pair's gm.
+     - serious
+     - The tail node is held at a replica's level through reset. The slices
+       run continuously with the cascodes holding their summing nodes.
+     - ``make review``: trim_curve against the formula, and duty (mid-code
+       thresholds at 40 % and 60 % clock duty).
+     - Duty: met, 0.03 mV against 0.2 mV (tt). Formula: missed, the curve is
+       27 % steeper than the formula at codes 64 and 192 (tt, 27 C). The
+       clock switch sits above the tail source, so the tail node shares its
+       charge with the discharged source drain at the edge and the pair draws
+       a burst that the slices do not share (doc/attempts on the trimmed
+       drift).
+   * - R4
+     - Standard-Vt mid-rail gates are off at ss_cold with a +200 mV shift.
+     - serious
+     - Top reset and mux gates are LVT devices on both sides.
+     - common_mode row at every corner; the bench prints the bus-minus-top
+       difference just ahead of the CLKC edge.
+     - BUS_TOP_RESULT
+   * - R5
+     - Reset gates sized for the bus alone leave 5 % of the previous symbol.
+     - serious
+     - Top reset gates sized for Cs plus the buses within the reset window.
+     - ``make review``: previous_symbol at ss_cold, threshold after a -30 mV
+       and after a +30 mV symbol.
+     - Missed: 2.69 mV for comparator A and 0.42 mV for comparator B, against
+       0.2 mV (ss_cold, schematic). The sampling network alone left 36 uV in
+       its own testbench with fixed bus loads, so the residue is in the
+       comparators' response to the previous decision. Not yet isolated.
+   * - R6
+     - INVALID misses a comparator that never decides.
+     - serious
+     - DEC, the NAND of the raw comparator outputs, is registered with the
+       latches, and INVALID is also set when either DEC is low.
+     - startup bench with the encoder in Icarus, reset released part way up
+       the 1 us ramp; encoder test with both outputs held high.
+     - Met at tt: no valid trit before the bias reached half its current
+       (first valid trit 2.2 us into the 1 us ramp, bias half way at 1.6 us).
+       The encoder test passes.
+   * - R7
+     - A single inverter before the NAND latch makes every reset phase a
+       forbidden state.
+     - serious
+     - The NAND latch is driven directly by the comparator outputs; the
+       encoder registers on the falling CLK edge and CLKC falls at least 3 ns
+       later.
+     - pattern bench: both latches read on the falling edge and on the next
+       rising edge over 20 periods, and INVALID over the 100 symbols.
+     - PATTERN_RESULT
+   * - R8
+     - A supply-step bench that writes LINEP = VDD + d/2 turns the step into
+       signal.
+     - serious
+     - Lines come from VSS-referred sources, and the step is on the VDD pin
+       alone, landing 2.5, 10 and 20 ns into the comparison.
+     - supply_step row; a run with LINEP tied to VDD to show the hazard.
+     - SUPPLY_RESULT The run with LINEP tied to VDD has not been made.
+   * - R9
+     - Search rounding and unit matching eat the step budget.
+     - moderate
+     - A last search step keeps the nearer of the found code and the next by
+       their vote fractions; unit current sigma at most 3 %.
+     - trim_logic bench around the model.
+     - Not runnable yet: the model and the trim search logic are not built.
+       The benches' own search has the last step (pytest). The unit slice is
+       about 3.3 um2, an estimated 5 to 6 % sigma, above the 3 % budget.
+   * - R10
+     - CI time leaves out the fault phase.
+     - moderate
+     - Faults are aimed at short rows, and the measured time of a whole run is
+       recorded.
+     - README, measured times.
+     - CI_TIME_RESULT
+   * - R11
+     - The common-mode budget had no margin.
+     - moderate
+     - alpha_p - alpha_n below 0.5 % through equal top-node parasitics.
+     - common_mode row; the bench prints alpha on each side.
+     - ALPHA_RESULT
+   * - Bench case 1
+     - At mid-code a symmetric circuit shows no shift, so the common-mode and
+       supply-step benches can pass while a die trimmed 28.5 mV away moves.
+     - serious
+     - Both benches trim by successive approximation to +-15 mV and to
+       +-28.5 mV, and print the larger movement.
+     - common_mode and supply_step rows.
+     - CASE1_RESULT
+   * - Bench case 2
+     - A bias that never starts sits at a constant leakage, which is within
+       5 % of its own final value, so the start-up bench passes it.
+     - serious
+     - A second bias at full supply, started by a nodeset, is the conducting
+       reference. A current that ends below half of it has not started and
+       counts as never settled. The planted fault ties the start-up sense
+       device's gate to VSS.
+     - startup row and its fault.
+     - CASE2_RESULT

@@ -1,0 +1,87 @@
+from sheet import NFET, NFET_LVT, PFET, Sheet, target
+
+# unit slice and tail sizes
+UNIT_W = 0.42
+UNIT_L = 7.9
+TAIL_FINGERS = 52
+CASCODE_W = 4
+REPLICA_UNITS = 3
+
+
+def comparator(path):
+    s = Sheet("comparator")
+    s.port("iopin", "VDD", "VSS")
+    s.port("ipin", "INP", "INN", "CLKC", "VCM", "VBN", "VBT", "VBC")
+    s.port("ipin", *[f"T{k}" for k in range(8)])
+    s.port("opin", "SN", "RN")
+
+    # input pair and latch
+    s.mos(NFET_LVT, "DP", "INP", "TAIL", "VSS", 8, 1, 2, "lvt pair, W L 8 um2 for offset", "M1", (0, 600))
+    s.mos(NFET_LVT, "DN", "INN", "TAIL", "VSS", 8, 1, 2, "lvt pair, W L 8 um2 for offset", "M2", (400, 600))
+    s.mos(NFET, "SN", "RN", "DP", "VSS", 1, 0.3, 1, "latch nmos", "M3", (0, 400))
+    s.mos(NFET, "RN", "SN", "DN", "VSS", 1, 0.3, 1, "latch nmos", "M4", (400, 400))
+    s.mos(PFET, "SN", "RN", "VDD", "VDD", 1, 0.3, 1, "latch pmos", "M5", (0, 200))
+    s.mos(PFET, "RN", "SN", "VDD", "VDD", 1, 0.3, 1, "latch pmos", "M6", (400, 200))
+    s.mos(PFET, "SN", "CLKC", "VDD", "VDD", 0.5, 0.15, 1, "output precharge", "M7", (0, 0))
+    s.mos(PFET, "RN", "CLKC", "VDD", "VDD", 0.5, 0.15, 1, "output precharge", "M8", (400, 0))
+    s.mos(PFET, "DP", "CLKC", "VDD", "VDD", 0.5, 0.15, 1,
+          "drain precharge, also carries the slice current in reset", "M9", (800, 0))
+    s.mos(PFET, "DN", "CLKC", "VDD", "VDD", 0.5, 0.15, 1,
+          "drain precharge, also carries the slice current in reset", "M10", (1200, 0))
+
+    # tail
+    s.mos(NFET, "TS", "NB", "VSS", "VSS", round(0.5 * TAIL_FINGERS, 2), 1, TAIL_FINGERS,
+          f"tail, {TAIL_FINGERS} fingers of the local diode", "M11", (200, 1000))
+    s.mos(NFET, "TAIL", "CLKC", "TS", "VSS", 1, 0.15, 1, "clock switch above the tail source", "M12", (200, 800))
+    s.mos(NFET, "PB", "VBN", "VSS", "VSS", 1, 4, 1, "unit copy of vbn", "M22", (200, 1600))
+    s.mos(PFET, "PB", "PB", "VDD", "VDD", 1, 2, 1, "pmos mirror diode", "M23", (200, 1200))
+    s.mos(PFET, "NB", "PB", "VDD", "VDD", 1, 2, 1, "pmos mirror output", "M24", (500, 1200))
+    s.mos(NFET, "VSS", "NB", "VSS", "VSS", 20, 5, 4, "decap, holds nb through the clock edge", "M26", (500, 1900))
+    s.mos(NFET, "NB", "NB", "VSS", "VSS", 0.5, 1, 1, "small local diode, one tail finger", "M25", (500, 1600))
+
+    # tail hold during reset
+    s.mos(NFET_LVT, "VDD", "VCM", "REP", "VSS", 1, 1, 1, "replica follower at vcm", "M13", (800, 600))
+    s.mos(NFET, "REP", "CLKB", "TAIL", "VSS", 0.42, 0.15, 1, "joins replica to tail in reset", "M14", (800, 800))
+    s.mos(NFET, "REP", "VBN", "HS", "VSS", REPLICA_UNITS, 4, REPLICA_UNITS,
+          f"replica sink, {REPLICA_UNITS} units, pair current density", "M15", (1200, 800))
+    s.mos(NFET, "HS", "CLKB", "VSS", "VSS", 0.42, 0.15, 1, "replica off while comparing", "M16", (1200, 1000))
+    s.mos(PFET, "CLKB", "CLKC", "VDD", "VDD", 0.84, 0.15, 1, "clock inverter", "M17", (800, 1200))
+    s.mos(NFET, "CLKB", "CLKC", "VSS", "VSS", 0.42, 0.15, 1, "clock inverter", "M18", (800, 1400))
+
+    # trim cascodes
+    s.mos(NFET, "DP", "VBC", "SUMP", "VSS", CASCODE_W, 0.5, 2, "trim cascode, inp side", "M19", (1600, 400))
+    s.mos(NFET, "DN", "VBC", "SUMN", "VSS", CASCODE_W, 0.5, 2, "trim cascode, inn side", "M20", (2000, 400))
+    s.mos(NFET, "VSS", "VBC", "VSS", "VSS", 30, 8, 3,
+          "decap, holds vbc while the drains swing under the cascodes", "M105", (1800, 200))
+
+    # slice gate refresh
+    # the slice gates sit on their own node and join vbt only late in reset, once the slice
+    # drains are back at their level, because the drains collapse after every decision and
+    # their channel charge would otherwise pull vbt down by tens of millivolts
+    s.mos(PFET, "CLKD", "CLKC", "VDD", "VDD", 0.42, 4, 1, "weak pull-up, slow rise of clkd", "M27", (2400, 1600))
+    s.mos(NFET, "CLKD", "CLKC", "VSS", "VSS", 0.42, 0.15, 1, "fast fall of clkd", "M28", (2400, 1800))
+    s.mos(NFET, "VSS", "CLKD", "VSS", "VSS", 2, 2, 1, "delay load on clkd", "M29", (2800, 1800))
+    s.mos(NFET, "VS", "CLKD", "VBT", "VSS", 0.42, 0.15, 1, "refresh switch, vbt to slice gates", "M21", (2800, 1600))
+
+    # trim slices, never gated
+    for k in range(8):
+        x = 2400 + 600 * k
+        units = 2 ** k
+        base = 30 + 10 * k
+        s.mos(NFET, f"BIT{k}", "VS", "VSS", "VSS", round(UNIT_W * units, 2), UNIT_L, units,
+              f"bit {k}, {units} unit slices" if units > 1 else "bit 0, one unit slice", f"M{base}", (x, 1200))
+        s.mos(NFET, "SUMP", f"TB{k}", f"BIT{k}", "VSS", 0.42, 0.15, 1, "steer to inp side",
+              f"M{base + 1}", (x, 1000))
+        s.mos(NFET, "SUMN", f"T{k}", f"BIT{k}", "VSS", 0.42, 0.15, 1, "steer to inn side",
+              f"M{base + 2}", (x + 300, 1000))
+        s.mos(PFET, f"TB{k}", f"T{k}", "VDD", "VDD", 0.42, 0.15, 1, "bit inverter", f"M{base + 3}", (x, 600))
+        s.mos(NFET, f"TB{k}", f"T{k}", "VSS", "VSS", 0.42, 0.15, 1, "bit inverter", f"M{base + 4}", (x, 800))
+
+    # wire loads
+    s.load("SN", "2f", "C1", (1600, 0))
+    s.load("RN", "2f", "C2", (2000, 0))
+    s.write(path)
+
+
+if __name__ == "__main__":
+    comparator(target("comparator"))
