@@ -14,9 +14,13 @@ rvcm vcm_source vcm 200
 .model encoder_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trit_encoder_cosim.vvp"]
 
 * reset is released part way up each ramp, so the encoder must flag the
-* comparators that have no bias yet; the clock runs 12 us around each ramp end
+* comparators that have no bias yet; the clock runs from the start of the
+* fast ramp and over the last 20 us of the slow one, because clocking the
+* whole 100 us would triple the run
 .param clock_periods=120 reset_release=0.3u
-.param clock_again=119u clock_again_periods=220 reset_again=12u reset_again_release=120u
+* trim words at code 0, so no trim input sits above the ramping supply
+.param codea=0 codeb=0
+.param clock_again=110u clock_again_periods=310 reset_again=12u reset_again_release=115u
 
 * quiet lines at their rails
 vlinep linep_source 0 pwl(0 0 1u {vdd} 12u {vdd} 13u 0 30u 0 130u {vdd})

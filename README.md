@@ -12,20 +12,14 @@ built in SKY130 with 1.8 V devices and runs from 1.62 to 1.98 V and from -40
 to 125 C. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ```
-             +-------------- sample_net A --------------+
- LINEP ----->| Cs_p: preset to VDD, top reset to VCM     |--+
- LINEN ----->| Cs_n: preset to VSS, top reset to VCM     |  |   BUSP/BUSN
- VCM ------->+------------------------------------------+  +-----+------------------+
-             +-------------- sample_net B --------------+  |     |                  |
-             |          (the other period)               |--+  comparator A     comparator B
-             +------------------------------------------+     TRIMA[7:0]        TRIMB[7:0]
-                       ^ phases                                |  SN/RN           |  SN/RN
- CLK, RSTB --> phase_gen ---- CLKC ---------------------------+                  |
-                                                           sr_latch A        sr_latch B
- trim_bias --> VBN (tail), VBT (trim slices), VBC          QA QA_N DEC_A     QB QB_N DEC_B
-                                                                 \              /
-                                                              trit_encoder (falling CLK)
-                                                            TRIT_POS TRIT_NEG INVALID
+ LINEP, LINEN, VCM --> sample_net A --+
+                                      +--> BUSP, BUSN --+--> comparator A --> sr_latch A --+
+ LINEP, LINEN, VCM --> sample_net B --+                 |    (TRIMA)          QA, DEC_A     |
+                           ^                            +--> comparator B --> sr_latch B --+
+ CLK, RSTB --> phase_gen --+-- CLKC --------------------+    (TRIMB)          QB, DEC_B     |
+                                                                                           v
+ trim_bias --> VBN, VBT, VBC (both comparators)               trit_encoder (falling CLK edge)
+                                                              TRIT_POS, TRIT_NEG, INVALID
 ```
 
 ## Results
