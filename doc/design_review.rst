@@ -10,8 +10,11 @@ severity, the fix, the test or run that covers it, and its result as run now.
 
 Results come from the schematic (every cell is transistors, with estimated
 wire loads), through ``signoff sim`` at the named corner or from the whole run
-of ``make ci`` that the README's results table names. Runs marked "make
-review" are design review runs outside CI, recorded here.
+of ``.ci/run`` that the README's results table names (a clean clone of commit
+fc653f4). Runs marked "make review" are design review runs outside CI,
+recorded here. All but supply_step_tied were made before the last change to
+the trim bias, which made its VBT branch stiffer and left the rest of the
+front end as it was, and they have not been repeated since.
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +38,8 @@ review" are design review runs outside CI, recorded here.
      - Missed. The injected part is not flat: against 27 C it is 1.13 to 1.15
        at -40 C and 0.88 to 0.89 at 125 C at codes 0 and 255 (trim_curve, tt,
        schematic). The slice current falls 8 % from -40 to 125 C and the
-       atanh steepens when cold. trimmed_drift: see the results table.
+       atanh steepens when cold. trimmed_drift is missed, 15.7 mV at worst (ss_cold, -40 C,
+       1.62 V) in the whole run.
        ``make drift-mismatch`` has not been run.
    * - R2
      - Slice drain capacitance on the integrating nodes reverses the trim at
@@ -70,7 +74,10 @@ review" are design review runs outside CI, recorded here.
      - Top reset and mux gates are LVT devices on both sides.
      - common_mode row at every corner; the bench prints the bus-minus-top
        difference just ahead of the CLKC edge.
-     - BUS_TOP_RESULT
+     - Met at tt (0.053 mV) and ff_hot (0.009 mV), missed at ss_cold
+       (0.275 mV against 0.1 mV), in the whole run of the README. The LVT
+       gates pass the tops at every corner; the common_mode row itself is
+       missed for another cause (see its attempt).
    * - R5
      - Reset gates sized for the bus alone leave 5 % of the previous symbol.
      - serious
@@ -100,15 +107,22 @@ review" are design review runs outside CI, recorded here.
        later.
      - pattern bench: both latches read on the falling edge and on the next
        rising edge over 20 periods, and INVALID over the 100 symbols.
-     - PATTERN_RESULT
+     - Met at every corner in the whole run: no disagreement between the
+       two edges over 20 periods, no INVALID sample over the 100 symbols, and
+       no trit error.
    * - R8
      - A supply-step bench that writes LINEP = VDD + d/2 turns the step into
        signal.
      - serious
      - Lines come from VSS-referred sources, and the step is on the VDD pin
        alone, landing 2.5, 10 and 20 ns into the comparison.
-     - supply_step row; a run with LINEP tied to VDD to show the hazard.
-     - SUPPLY_RESULT The run with LINEP tied to VDD has not been made.
+     - supply_step row; ``make review`` supply_step_tied, with LINEP tied to
+       the VDD pin, to show the hazard.
+     - The row is met at tt (0.47 mV) and ff_hot (0.52 mV) and missed
+       at ss_cold (7.52 mV) in the whole run. With LINEP tied to the VDD pin
+       and the step landing after the tops are released, the thresholds moved
+       by 99.9 and 99.0 mV (``make review`` supply_step_tied, tt), which is
+       the hazard.
    * - R9
      - Search rounding and unit matching eat the step budget.
      - moderate
@@ -124,13 +138,16 @@ review" are design review runs outside CI, recorded here.
      - Faults are aimed at short rows, and the measured time of a whole run is
        recorded.
      - README, measured times.
-     - CI_TIME_RESULT
+     - Recorded in the README: 65.4 minutes for the whole of ``.ci/run`` on 8
+       cores, of which 21 minutes are the fault phase.
    * - R11
      - The common-mode budget had no margin.
      - moderate
      - alpha_p - alpha_n below 0.5 % through equal top-node parasitics.
      - common_mode row; the bench prints alpha on each side.
-     - ALPHA_RESULT
+     - Met: alpha_p - alpha_n is 0.08 % at tt, -0.16 % at ss_cold and
+       -0.27 % at ff_hot (whole run). The common_mode row is missed for
+       another cause.
    * - Bench case 1
      - At mid-code a symmetric circuit shows no shift, so the common-mode and
        supply-step benches can pass while a die trimmed 28.5 mV away moves.
@@ -138,7 +155,11 @@ review" are design review runs outside CI, recorded here.
      - Both benches trim by successive approximation to +-15 mV and to
        +-28.5 mV, and print the larger movement.
      - common_mode and supply_step rows.
-     - CASE1_RESULT
+     - Both benches run at both trims. Common mode moves 5.0 mV at the
+       +-15 mV trim and 6.6 mV at the +-28.5 mV trim at tt, so the row is
+       missed at every corner (7.99 mV at worst, ss_cold). The supply step
+       moves at most 0.47 mV at tt and 7.52 mV at ss_cold. Both rows are
+       open.
    * - Bench case 2
      - A bias that never starts sits at a constant leakage, which is within
        5 % of its own final value, so the start-up bench passes it.
@@ -148,4 +169,9 @@ review" are design review runs outside CI, recorded here.
        counts as never settled. The planted fault ties the start-up sense
        device's gate to VSS.
      - startup row and its fault.
-     - CASE2_RESULT
+     - The bench works as intended: with the fault the bias stays dead after
+       the 1 us ramp at every corner and after the 100 us ramp at tt and
+       ss_cold, with INVALID high throughout, while the clean design
+       settles in 4.57 us at tt and 3.20 us at ff_hot. bias_startup misses at
+       ss_cold (10.36 us, a late restart after the bench's power-down), so
+       the fault is not counted yet and stands in the pending list.

@@ -26,7 +26,8 @@ alpha_p, alpha_n            0.8522, 0.8514
 alpha_p - alpha_n           0.10 %
 =========================== =========
 
-The sampling gains match within 0.1 %, so the networks do not cause the
+The whole run of the README gave 6.56 mV at tt, 7.99 mV at ss_cold and
+6.33 mV at ff_hot. The sampling gains match within 0.1 % at tt, so the networks do not cause the
 movement. The comparators kick both tops down by about 20 mV in common mode as
 they start to integrate, and the part of the kick that the two bottom-plate
 paths turn into a difference reads as an input. The tracking gates' on

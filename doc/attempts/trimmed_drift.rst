@@ -24,7 +24,9 @@ Condition           A (mV)     B (mV)     error (mV)
 125 C, 1.98 V       +10.66     -11.78     4.34
 =================== ========== ========== ==========
 
-Trim words were 144 for comparator A and 97 for comparator B. The error follows
+Trim words were 144 for comparator A and 97 for comparator B. The whole run
+of the README, with the stiffer VBT of the final trim bias, gave 10.7 mV at
+tt, 15.7 mV at ss_cold and 8.59 mV at ff_hot, each at -40 C and 1.62 V. The error follows
 the supply far more than the temperature: at -40 C the injected part of both
 thresholds grows by about half from 1.98 V to 1.62 V, where the budget allows
 1 mV for supply in all. With the tail switch above the tail source, the tail
@@ -36,6 +38,11 @@ the tail node level, so the gain of the injected current falls as VDD rises.
 A version with the switch below the tail source avoided the burst, but its
 tail source's gate capacitance then pulled the tail bias down at the edge and
 multiplied the trim gain near mid-code by about six.
+
+A second try on the bias alone, eight unit diodes on VBN instead of two, cut
+the clock kick's lift of the tail current from 19 % to 7 % but left the worst
+error at tt unchanged (10.5 mV at -40 C and 1.62 V, 2.4 mV at 1.98 V), so the
+tail bias is not the cause. That change was not kept.
 
 Next: hold the tail source's drain at the tail level through reset without a
 static current, or take the trim gain from a ratio that the burst cannot

@@ -24,7 +24,43 @@ to 125 C. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-RESULTS_TABLE
+Figures from the last whole run, a clean clone of commit fc653f4 running
+`.ci/run` (`signoff run signoff/pastrit.toml`, signoff 1.6c), on the schematic: every cell is
+transistors with estimated wire loads, and no layout is extracted yet. Each
+cell is the worst value over that corner's conditions (temperature and supply
+where the row sets them). Rows marked open are listed in `signoff/pending`.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| decode_typical, trit errors | at most 0 | 0 | | | met |
+| decode, trit errors | at most 0 | 0 | 0 | 0 | met |
+| decode_symbols | at least 100 | 100 | 100 | 100 | met |
+| common_mode_shift (mV) | at most 3 | 6.56 | 7.99 | 6.33 | open |
+| supply_step_shift (mV) | at most 3 | 0.47 | 7.52 | 0.52 | open |
+| offset_sigma_a, 30 samples (mV) | at most 8 | 4.44 | | | met |
+| offset_sigma_b, 30 samples (mV) | at most 8 | 4.61 | | | met |
+| trim_reach_positive (mV) | at least 50 | 89.7 | 175 | 75.6 | met |
+| trim_reach_negative (mV) | at least 50 | 80.5 | 167 | 68.2 | met |
+| trimmed_drift (mV) | at most 8 | 10.7 | 15.7 | 8.59 | open |
+| input_noise, .noise estimate (mV) | at most 1.5 | 1.24 | 1.12 | 1.36 | met |
+| power (uW) | at most 50 | 44.9 | | | met |
+| energy_per_trit, stretch (pJ) | at most 2 | 4.49 | 3.44 | 6.35 | missed, gates nothing |
+| bias_startup (us) | at most 10 | 4.57 | 10.36 | 3.20 | open |
+| logic_reset, unknown outputs | at most 0 | 0 | | | met |
+| model_agreement, model_trit_error_rate | | | | | not built |
+| trim_logic, trim_logic_dies | | | | | not built |
+| flow_violations, flow_slack_slow, flow_slack_fast | | | | | not built |
+
+The trim words found by the pattern bench were 144 and 97 at tt, 138 and 112
+at ss_cold, and 148 and 93 at ff_hot (comparator A for +15 mV, comparator B
+for -15 mV). The planted start-up fault leaves the bias dead after the 1 us ramp at every
+corner and after the 100 us ramp at tt and ss_cold, but it is not counted yet
+because bias_startup misses at ss_cold without it.
+The noise figure is an estimate from .noise: the comparator's input-referred
+density through the window of its integration time, plus the kT/C frozen
+across the sampling capacitors and the tracking noise on the buses. One of its
+operating points converged only through ngspice's transient fallback, which
+signoff notes.
 
 ## Use
 
@@ -58,7 +94,30 @@ pytest, and `signoff`. The tools come with the machine image, and `.ci/run`
 fails when one is missing. The Python model of the specification (numpy and
 scipy) and the cocotb bench of the trim search are not built yet.
 
-BENCH_TIMES
+## Run times
+
+Measured in the whole run above, on 8 cores with `signoff run` scheduling the
+runs in parallel. A run is one corner, one temperature and supply point, or
+one mismatch sample.
+
+| Bench | Runs | Longest run (min) | All runs (CPU min) |
+|---|---|---|---|
+| pattern | 3 | 5.9 | 17.6 |
+| offset | 30 | 2.1 | 49.9 |
+| trim_range | 3 | 5.0 | 14.4 |
+| drift | 12 | 4.1 | 43.9 |
+| noise | 9 | 0.1 | 0.7 |
+| power | 3 | 1.0 | 2.9 |
+| common_mode | 3 | 12.3 | 36.9 |
+| supply_step | 3 | 15.9 | 45.6 |
+| startup | 3 | 18.1 | 53.6 |
+| startup, planted fault | 3 | 21.0 | 46.4 |
+| logic_reset | 1 | 0.0 | 0.0 |
+
+The whole of `.ci/run` took 65.4 minutes of wall time (309 CPU minutes):
+about 1 minute of build and pytest, 44 minutes for the benches, and 21 minutes
+for the planted fault, which reruns the start-up bench at every corner. A
+machine with 2 cores would take about three times as long.
 
 ## Layout of the repository
 
