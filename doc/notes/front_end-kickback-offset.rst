@@ -15,3 +15,5 @@ two paths, and the comparator's clock switch sits below its tail source, so
 the tail node no longer shares charge with a discharged node at the edge. The
 common-mode kick fell to about 20 mV, arriving over 3 ns instead of 0.2 ns,
 and the bus difference at the decision fell from 17 mV to about 1.5 mV.
+
+The figures come from a transient of the whole front end at d = 0 on the schematic at tt (signoff sim).

@@ -13,3 +13,5 @@ probe currents crossed the 5 % band at the end of every window, so each probe
 now reads its bias through a 200 ns low-pass. At ff_hot the first time points
 failed to converge with every node at ground, which a 1 Tohm shunt on each
 node cures.
+
+The figures come from the start-up bench on the schematic at the three corners (signoff sim).

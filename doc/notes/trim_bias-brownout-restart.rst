@@ -10,3 +10,5 @@ device that defines it unpowered is off and the cold leakage is small, so the
 kick device sees too little gate drive while the supply rises slowly. This is
 not fixed yet: the start-up node needs a discharge path that works while the
 supply is collapsing, and the bias_startup row stays open until then.
+
+The figures come from the start-up bench at ss_cold and the bias's own start-up testbench at ss_cold, both on the schematic.

@@ -10,3 +10,5 @@ refresh pulled VBT down and 300 nA had to charge about 14 pF. VBT now carries
 the CTAT mirror devices are short (L = 0.5 um) so that their gate node DY does
 not become the slow node in turn. The trim current is within 5 % of its final
 value about 4 us after the ramp at tt, for about 3.8 uW more.
+
+The figures come from a 12 us start-up transient of the whole front end at tt, on the schematic.
