@@ -64,8 +64,8 @@ forces both trit outputs low. Either comparator may hold the positive
 threshold.
 
 A line step that arrives after the tops are released reads as data. A step on
-the VDD pin alone is a supply disturbance, which the supply_step bench holds to
-3 mV of threshold shift.
+the VDD pin alone is a supply disturbance, judged by the supply_step bench
+against a 3 mV threshold shift.
 
 Production trim
 ---------------
@@ -74,8 +74,8 @@ Each comparator's threshold is set by its trim word,
 threshold(code) = [Vos + 2 n kT/q atanh(dI/Itail)] / alpha with
 dI = Iu (2 code - 255). The tester runs these steps at 27 C and 1.8 V:
 
-1. Apply VDD, VCM and CLK, hold RSTB low for at least 1 us after VDD settles,
-   then release it.
+1. Apply VDD, VCM and CLK, hold RSTB low for at least 10 us after VDD
+   settles, so that the bias has started, then release it.
 2. Set TRIMB to 128. Drive the lines with d = +15 mV.
 3. For bit 7 down to bit 0 of TRIMA: set the bit, collect an odd number of
    decisions from QA (63 by default, taken on consecutive periods so that both

@@ -119,7 +119,11 @@ front end as it was, and they have not been repeated since.
      - supply_step row; ``make review`` supply_step_tied, with LINEP tied to
        the VDD pin, to show the hazard.
      - The row is met at tt (0.47 mV) and ff_hot (0.52 mV) and missed
-       at ss_cold (7.52 mV) in the whole run. With LINEP tied to the VDD pin
+       at ss_cold (7.52 mV) in the whole run. The bench's step falls back at
+       every falling clock edge, and at ss_cold that return edge lands in the
+       next network's preparation: a waveform of one slot showed 6.5 mV on the
+       buses instead of 13.2 mV for 15 mV at the lines. The ss_cold figure
+       therefore mixes the return edge with the landing the row asks for. With LINEP tied to the VDD pin
        and the step landing after the tops are released, the thresholds moved
        by 99.9 and 99.0 mV (``make review`` supply_step_tied, tt), which is
        the hazard.
