@@ -11,9 +11,13 @@ on-resistance of the 1 um NMOS on the other side. The decision came about
 read as signal.
 
 The PMOS of the positive tracking gate is now 2.7 um wide, which matches the
-two paths, and the comparator's clock switch sits below its tail source, so
-the tail node no longer shares charge with a discharged node at the edge. The
-common-mode kick fell to about 20 mV, arriving over 3 ns instead of 0.2 ns,
-and the bus difference at the decision fell from 17 mV to about 1.5 mV.
+two paths. With that alone the bus difference ahead of the decision fell to
+about 3.4 mV, and the mid-code threshold to about +4 mV at the lines, which
+the trim absorbs. Moving the comparator's clock switch below its tail source
+cut the kick to about 20 mV and the difference to about 1.5 mV, but the tail
+source's gate capacitance then pulled its bias down at every edge and made the
+trim about six times steeper near mid-code, so the switch went back above the
+tail source. The kick itself is still there (see the attempts on the trimmed
+drift and the common-mode shift).
 
 The figures come from a transient of the whole front end at d = 0 on the schematic at tt (signoff sim).
