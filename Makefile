@@ -44,6 +44,7 @@ test: all build/rtl/trit_encoder_tb.vvp
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
+	signoff run signoff/comparator.toml
 	signoff run signoff/pastrit.toml
 
 # the README's test command

@@ -6,9 +6,9 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 TOY = ROOT / "tests" / "cases" / "slots_toy.sp"
 
 
-def run_toy(folder, control, *edits):
-    """Runs the slot stand-in with the project's scripts; returns exit code, figures, output."""
-    deck = TOY.read_text().replace("@RUN@", control)
+def run_toy(folder, control, *edits, toy=TOY):
+    """Runs a stand-in deck with the project's scripts; returns exit code, figures, output."""
+    deck = toy.read_text().replace("@RUN@", control)
     for old, new in edits:
         assert old in deck
         deck = deck.replace(old, new)
