@@ -6,7 +6,7 @@
 vdd vdd 0 {vdd}
 vvcm vcm_source 0 {vdd/2}
 rvcm vcm_source vcm 200
-xbias vdd 0 vbn vbt vbc trim_bias
+xbias vdd 0 vbn vbt vbc ready trim_bias
 
 * sampling network with both comparators on its buses, phases held by reset
 .param reset=1

@@ -36,6 +36,7 @@ TRIMA[7:0], TRIMB[7:0]       input     trim words, offset binary: 0 lowest thres
                                        255 highest
 QA, QA_N, QB, QB_N           output    latch outputs
 DEC_A, DEC_B                 output    comparator has decided
+READY                        output    trim bias up and its trim current settled
 TRIT_POS, TRIT_NEG, INVALID  output    encoder outputs, registered on the falling CLK edge
 ============================ ========= ===================================================
 
@@ -59,9 +60,15 @@ QA  QB  Output
 0   0   -1 (TRIT_NEG)
 === === =========================
 
-INVALID = (QA and QA_N) or (QB and QB_N) or not DEC_A or not DEC_B, and it
-forces both trit outputs low. Either comparator may hold the positive
-threshold.
+INVALID = (QA and QA_N) or (QB and QB_N) or not DEC_A or not DEC_B or not
+READY, and it forces both trit outputs low. Either comparator may hold the
+positive threshold.
+
+READY comes from the trim bias. It rises about 1.5 us after the core current
+is present and both the slice gate bias VBT and the cascode bias VBC carry at
+least 0.85 of their final currents, and it falls at once when either is lost.
+DEC alone cannot flag a front end below its supply range, because the latches
+and DEC read decided at supplies where the sampling networks do not yet work.
 
 A line step that arrives after the tops are released reads as data. A step on
 the VDD pin alone is a supply disturbance, judged by the supply_step bench

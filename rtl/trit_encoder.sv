@@ -9,6 +9,7 @@ module trit_encoder (
     input  logic qb_n,
     input  logic dec_a,
     input  logic dec_b,
+    input  logic ready,
     output logic trit_pos,
     output logic trit_neg,
     output logic invalid
@@ -21,7 +22,7 @@ module trit_encoder (
     // a latch reads both-high only while its comparator drove both outputs low
     assign both_high = (qa & qa_n) | (qb & qb_n);
     assign undecided = ~dec_a | ~dec_b;
-    assign flag      = both_high | undecided;
+    assign flag      = both_high | undecided | ~ready;
 
     // the latches hold through reset, so the falling edge sees settled decisions
     always_ff @(negedge clk or negedge rst_n) begin

@@ -3,7 +3,7 @@
 .subckt pastrit_fe VDD VSS LINEP LINEN VCM CLK RSTB
 + TRIMA0 TRIMA1 TRIMA2 TRIMA3 TRIMA4 TRIMA5 TRIMA6 TRIMA7
 + TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 TRIMB5 TRIMB6 TRIMB7
-+ QA QA_N QB QB_N DEC_A DEC_B
++ QA QA_N QB QB_N DEC_A DEC_B READY
 
 * phases
 xphase VDD VSS CLK RSTB CLKC PT_A PT_A_N PB_A PB_A_N TRK_A TRK_A_N MUX_A MUX_A_N
@@ -14,7 +14,7 @@ xneta VDD VSS LINEP LINEN VCM BUSP BUSN PT_A PT_A_N PB_A PB_A_N TRK_A TRK_A_N MU
 xnetb VDD VSS LINEP LINEN VCM BUSP BUSN PT_B PT_B_N PB_B PB_B_N TRK_B TRK_B_N MUX_B MUX_B_N sample_net
 
 * bias
-xbias VDD VSS VBN VBT VBC trim_bias
+xbias VDD VSS VBN VBT VBC READY trim_bias
 
 * comparators, both on BUSP at the positive input
 xcmpa VDD VSS BUSP BUSN CLKC VCM VBN VBT VBC

@@ -15,7 +15,7 @@ def test_encoder_bench_passes():
     done = simulate("trit_encoder_tb")
     assert done.returncode == 0, done.stdout
     match = re.search(r"(\d+) passed, (\d+) failed", done.stdout)
-    assert match and int(match.group(1)) > 70 and match.group(2) == "0"
+    assert match and int(match.group(1)) > 140 and match.group(2) == "0"
 
 
 def test_encoder_reset_defines_every_output():

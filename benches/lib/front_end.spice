@@ -9,7 +9,7 @@
 
 xfe vdd 0 linep linen vcm clk rstb
 + ta0 ta1 ta2 ta3 ta4 ta5 ta6 ta7 tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7
-+ qa qa_n qb qb_n deca decb pastrit_fe
++ qa qa_n qb qb_n deca decb ready pastrit_fe
 
 * clock from a 50 ohm generator, rising at 50 ns, falling every 100 ns after that;
 * a second burst, off by default, serves a second power-up in the same run
@@ -48,3 +48,4 @@ cqb qb 0 3f
 cqbn qb_n 0 3f
 cdeca deca 0 3f
 cdecb decb 0 3f
+cready ready 0 3f

@@ -4,7 +4,7 @@ module trit_encoder_reset_tb;
 
     logic clk = 1'bx;
     logic rst_n = 1'bx;
-    logic qa = 1'bx, qa_n = 1'bx, qb = 1'bx, qb_n = 1'bx, dec_a = 1'bx, dec_b = 1'bx;
+    logic qa = 1'bx, qa_n = 1'bx, qb = 1'bx, qb_n = 1'bx, dec_a = 1'bx, dec_b = 1'bx, ready = 1'bx;
     logic trit_pos, trit_neg, invalid;
     int unknown = 0;
 

@@ -89,6 +89,12 @@ class Sheet:
             f"L={length} model={model} spiceprefix=X mult=1",
             [(0, -30, plus), (0, 30, minus), (-20, 0, body)], reason)
 
+    def link(self, plus, minus, width, length, reason=None, name=None, at=None):
+        return self.device(
+            "sky130_fd_pr/res_generic_m1.sym", name or self.name("R"), self.place(at),
+            f"W={width} L={length} model=res_generic_m1 mult=1",
+            [(0, -30, plus), (0, 30, minus)], reason)
+
     def load(self, net, value, name=None, at=None):
         return self.device(
             "capa.sym", name or self.name("CW"), self.place(at), f"m=1 value={value}",

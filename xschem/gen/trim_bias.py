@@ -3,12 +3,27 @@ from sheet import NFET, NFET_LVT, PFET, Sheet, target
 R1_L = 360
 R2_L = 1650
 
+# start-up pull-up, devices in series
+PULL_UP_STAGES = 4
+
+
+def inverter(s, out, inp, reason, names):
+    s.mos(PFET, out, inp, "VDD", "VDD", 0.42, 0.15, 1, reason, names[0])
+    s.mos(NFET, out, inp, "VSS", "VSS", 0.42, 0.15, 1, None, names[1])
+
+
+def nand(s, out, first, second, inner, reason, names):
+    s.mos(PFET, out, first, "VDD", "VDD", 0.42, 0.15, 1, reason, names[0])
+    s.mos(PFET, out, second, "VDD", "VDD", 0.42, 0.15, 1, None, names[1])
+    s.mos(NFET, out, first, inner, "VSS", 0.42, 0.15, 1, None, names[2])
+    s.mos(NFET, inner, second, "VSS", "VSS", 0.42, 0.15, 1, None, names[3])
+
 
 def trim_bias(path):
     # the bias was simulated with junction values rounded to three decimals
     s = Sheet("trim_bias", junction_digits=3)
     s.port("iopin", "VDD", "VSS")
-    s.port("opin", "VBN", "VBT", "VBC")
+    s.port("opin", "VBN", "VBT", "VBC", "READY")
 
     # core
     s.mos(NFET, "VG", "VG", "VSS", "VSS", 4, 4, 1, "core diode, weak inversion", "M1")
@@ -18,10 +33,15 @@ def trim_bias(path):
     s.mos(PFET, "VG", "VP", "VDD", "VDD", 8, 4, 4, "mirror to core diode", "M4")
 
     # start-up
-    s.mos(PFET, "SU", "VP", "VDD", "VDD", 2, 4, 1, "raises su once the loop runs", "M20")
-    s.mim("SU", "VSS", 7, 7, "holds su low through the ramp", "C20")
-    s.mos(NFET, "SU", "VSS", "VSS", "VSS", 0.42, 1, 1, "off, defines su unpowered", "M21")
-    s.mos(PFET, "VG", "SU", "VDD", "VDD", 0.42, 1, 1, "injects into vg while su is low", "M22")
+    # su sits high whenever the core carries no current, whatever the supply did before,
+    # because it is set by currents alone and holds no charge of its own
+    s.mos(NFET, "SU", "VBN", "VSS", "VSS", 6, 4, 6, "six vbn units, pull su low once the mirror runs", "M20")
+    stack = ["VDD"] + [f"PU{k}" for k in range(1, PULL_UP_STAGES)] + ["SU"]
+    for k in range(PULL_UP_STAGES):
+        s.mos(PFET, stack[k + 1], "VSS", stack[k], "VDD", 0.42, 20, 1,
+              "weak pull-up, a sixth of what m20 sinks at i_n" if k == 0 else None, f"M{21 + k}")
+    s.mos(NFET, "VP", "SU", "VSS", "VSS", 0.42, 4, 1, "weak injection into the mirror while su is high", "M31")
+    inverter(s, "UP", "SU", "core current present", ["M32", "M33"])
 
     # vbn
     s.mos(PFET, "VBN", "VP", "VDD", "VDD", 16, 4, 8, "two i_n copies, fast start", "M5")
@@ -32,9 +52,10 @@ def trim_bias(path):
     # vgs over r
     s.mos(PFET, "DX", "VP", "VDD", "VDD", 2, 4, 1, "quarter i_n into the vgs device", "M7")
     s.mos(NFET_LVT, "DX", "VX", "VSS", "VSS", 8, 1, 1, "vgs device, ctat vx", "M8")
-    s.mos(NFET_LVT, "DY", "DX", "VX", "VSS", 4, 1, 1, "follower drives r2 with vx", "M9")
+    s.link("DX", "DXG", 0.5, 0.5, "loop break point for the stability testbench", "R3")
+    s.mos(NFET_LVT, "DY", "DXG", "VX", "VSS", 4, 1, 1, "follower drives r2 with vx", "M9")
     s.resistor("VX", "VSS", "VSS", R2_L, "vx / r2, same type as r1", "R2")
-    s.mim("DX", "VSS", 7, 7, "compensates the vx loop", "C2")
+    s.mim("DX", "VSS", 7, 7, "dominant pole of the vx loop, no capacitor on vx", "C2")
     s.mos(PFET, "DY", "DY", "VDD", "VDD", 8, 0.5, 8, "ctat mirror diode, short so dy charges fast", "M10")
 
     # vbt
@@ -44,10 +65,37 @@ def trim_bias(path):
           "24 unit fingers at 100 na, to charge the slice gates fast at start-up", "M13")
     s.mim("VBT", "VSS", 12, 12, "kickback decoupling", "C3")
 
+    # vbt start-up drive
+    # trim is high while one finger of m13 carries less than 0.85 of the current that each
+    # of its 24 fingers will carry, so this group follows the finger count of m13; the
+    # threshold is set by the sink's length, because narrower copies of the sources drift
+    s.mos(PFET, "TRIM", "VP", "VDD", "VDD", 2.16, 4, 1, "ptat share of one m13 finger", "M40")
+    s.mos(PFET, "TRIM", "DY", "VDD", "VDD", 2, 0.5, 2, "ctat share of one m13 finger", "M41")
+    s.mos(NFET, "TRIM", "VBT", "VSS", "VSS", 1, 3.4, 1, "one m13 finger, l 4 / 3.4 = 1 / 0.85", "M42")
+    nand(s, "KICK_T", "TRIM", "UP", "KT", "drive on while trim is short and the core runs",
+         ["M43", "M44", "M45", "M46"])
+    s.mos(PFET, "VBT", "KICK_T", "VDD", "VDD", 1, 1, 1, "brings the slice gates up, 10 to 40 ua", "M47")
+
     # vbc
     s.mos(PFET, "VBC", "VP", "VDD", "VDD", 4, 4, 2, "half i_n", "M14")
     s.mos(NFET, "VBC", "VBC", "STACK", "VSS", 4, 0.5, 1, "tracks the cascode vgs", "M15")
     s.mos(NFET, "STACK", "STACK", "VSS", "VSS", 2, 1, 1, "sets the cascode source margin", "M16")
+
+    # vbc start-up drive
+    s.mos(PFET, "CASC", "VP", "VDD", "VDD", 2, 4, 1, "half the vbc current", "M50")
+    s.mos(NFET, "CASC", "STACK", "VSS", "VSS", 2, 1.7, 1, "m16 at l 1.7, so 0.85 of half its current", "M51")
+    nand(s, "KICK_C", "CASC", "UP", "KC", "drive on while vbc is short and the core runs",
+         ["M53", "M54", "M55", "M56"])
+    s.mos(PFET, "VBC", "KICK_C", "VDD", "VDD", 0.42, 2, 1, "brings the cascode gates up", "M57")
+
+    # ready
+    s.mos(PFET, "TD", "VP", "VDD", "VDD", 2, 4, 1, "quarter i_n charges the ready delay", "M60")
+    s.mos(NFET, "TD", "SU", "VSS", "VSS", 0.42, 0.15, 1, "clears the delay while the core is off", "M61")
+    s.mos(NFET, "TD", "TRIM", "VSS", "VSS", 0.42, 0.15, 1, "clears it while the trim current is short", "M62")
+    s.mos(NFET, "TD", "CASC", "VSS", "VSS", 0.42, 0.15, 1, "clears it while vbc is short", "M63")
+    s.mim("TD", "VSS", 7, 7, "about 1.5 us from the last clear to ready", "C4")
+    inverter(s, "TDN", "TD", "ready buffer", ["M64", "M65"])
+    inverter(s, "READY", "TDN", None, ["M66", "M67"])
 
     # wire loads
     s.load("VBN", "5f", "C30")
