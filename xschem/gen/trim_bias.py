@@ -33,13 +33,14 @@ def trim_bias(path):
     s.mos(PFET, "VG", "VP", "VDD", "VDD", 8, 4, 4, "mirror to core diode", "M4")
 
     # start-up
-    # su sits high whenever the core carries no current, whatever the supply did before,
-    # because it is set by currents alone and holds no charge of its own
+    # su sits high whenever the core carries no current, whatever the supply did before:
+    # it is set by currents, and the capacitor only lifts it with a rising supply
     s.mos(NFET, "SU", "VBN", "VSS", "VSS", 6, 4, 6, "six vbn units, pull su low once the mirror runs", "M20")
     stack = ["VDD"] + [f"PU{k}" for k in range(1, PULL_UP_STAGES)] + ["SU"]
     for k in range(PULL_UP_STAGES):
         s.mos(PFET, stack[k + 1], "VSS", stack[k], "VDD", 0.42, 20, 1,
               "weak pull-up, a sixth of what m20 sinks at i_n" if k == 0 else None, f"M{21 + k}")
+    s.mim("VDD", "SU", 8, 8, "lifts su with the supply, so every power-up starts from su high", "C5")
     s.mos(NFET, "VP", "SU", "VSS", "VSS", 0.42, 4, 1, "weak injection into the mirror while su is high", "M31")
     inverter(s, "UP", "SU", "core current present", ["M32", "M33"])
 
@@ -93,9 +94,15 @@ def trim_bias(path):
     s.mos(NFET, "TD", "SU", "VSS", "VSS", 0.42, 0.15, 1, "clears the delay while the core is off", "M61")
     s.mos(NFET, "TD", "TRIM", "VSS", "VSS", 0.42, 0.15, 1, "clears it while the trim current is short", "M62")
     s.mos(NFET, "TD", "CASC", "VSS", "VSS", 0.42, 0.15, 1, "clears it while vbc is short", "M63")
-    s.mim("TD", "VSS", 7, 7, "about 1.5 us from the last clear to ready", "C4")
+    s.mim("TD", "VSS", 12, 12, "about 4 us from the last clear to ready, past the start-up overshoot", "C4")
     inverter(s, "TDN", "TD", "ready buffer", ["M64", "M65"])
-    inverter(s, "READY", "TDN", None, ["M66", "M67"])
+
+    # su also gates the output, because the delay capacitor can keep a junction drop
+    # through a short power-down and su rises with the supply before the clear takes hold
+    s.mos(PFET, "RP", "SU", "VDD", "VDD", 0.42, 0.15, 1, "ready only while su is low", "M66")
+    s.mos(PFET, "READY", "TDN", "RP", "VDD", 0.42, 0.15, 1, None, "M67")
+    s.mos(NFET, "READY", "TDN", "VSS", "VSS", 0.42, 0.15, 1, None, "M68")
+    s.mos(NFET, "READY", "SU", "VSS", "VSS", 0.42, 0.15, 1, None, "M69")
 
     # wire loads
     s.load("VBN", "5f", "C30")

@@ -1,0 +1,112 @@
+import math
+
+import pytest
+
+from pastrit.spice import SimulationError
+from pastrit.startup import early_trits, first_high, main, power_up, settled_at, value_at
+
+
+def exponential(final, delay, tau, stop=20e-6, step=10e-9):
+    time = [index * step for index in range(int(stop / step) + 1)]
+    values = [0.0 if t < delay else final * (1 - math.exp(-(t - delay) / tau)) for t in time]
+    return time, values
+
+
+def test_exponential_enters_the_band_after_three_time_constants():
+    time, values = exponential(100e-9, 2e-6, 1e-6)
+    entered = settled_at(time, values, 0, 1e-6, 20e-6, 100e-9)
+    assert entered == pytest.approx(2e-6 + 1e-6 * math.log(20), abs=20e-9)
+
+
+def test_slower_current_settles_later():
+    fast = settled_at(*exponential(100e-9, 2e-6, 0.5e-6), 0, 1e-6, 20e-6, 100e-9)
+    slow = settled_at(*exponential(100e-9, 2e-6, 1e-6), 0, 1e-6, 20e-6, 100e-9)
+    assert fast < slow
+
+
+def test_overshoot_counts_until_it_returns_to_the_band():
+    time = [index * 10e-9 for index in range(2001)]
+    values = [100e-9 * (1 + 0.3 * math.exp(-(t - 2e-6) / 1e-6)) if t >= 2e-6 else 0.0 for t in time]
+    entered = settled_at(time, values, 0, 1e-6, 20e-6, 100e-9)
+    assert entered == pytest.approx(2e-6 + 1e-6 * math.log(6), abs=20e-9)
+
+
+def test_current_that_never_starts_never_settles():
+    time, values = exponential(1e-12, 2e-6, 1e-6)
+    assert settled_at(time, values, 0, 1e-6, 20e-6, 100e-9) == float("inf")
+
+
+def test_current_settled_away_from_the_reference_never_settles():
+    high = settled_at(*exponential(130e-9, 2e-6, 1e-6), 0, 1e-6, 20e-6, 100e-9)
+    low = settled_at(*exponential(80e-9, 2e-6, 1e-6), 0, 1e-6, 20e-6, 100e-9)
+    near = settled_at(*exponential(105e-9, 2e-6, 1e-6), 0, 1e-6, 20e-6, 100e-9)
+    assert high == low == float("inf") and near < 10e-6
+
+
+def test_dead_reference_fails():
+    time, values = exponential(100e-9, 2e-6, 1e-6)
+    with pytest.raises(SimulationError):
+        settled_at(time, values, 0, 1e-6, 20e-6, 0.0)
+
+
+def test_trits_counted_only_while_valid_before_settling():
+    time = [index * 10e-9 for index in range(2001)]
+    invalid = [1.8 if t < 3.05e-6 else 0.0 for t in time]
+    supply = 1.8
+    # trits registered at 3.12, 3.22, ... before 4 us
+    assert early_trits(time, invalid, supply, 4e-6, 0, 20e-6) == 9
+    assert early_trits(time, invalid, supply, 3e-6, 0, 20e-6) == 0
+    assert early_trits(time, [1.8] * len(time), supply, 20e-6, 0, 20e-6) == 0
+
+
+def test_sample_outside_the_record_fails():
+    with pytest.raises(SimulationError):
+        value_at([0, 1e-6], [0, 1], 2e-6)
+
+
+def test_first_high_finds_the_rising_edge_only():
+    time = [index * 10e-9 for index in range(1001)]
+    ready = [1.8 if 4e-6 <= t < 6e-6 else 0.0 for t in time]
+    assert first_high(time, ready, 0.9, 0, 10e-6) == pytest.approx(4e-6)
+    assert first_high(time, ready, 0.9, 5e-6, 10e-6) == float("inf")
+    assert first_high(time, [1.8 - v for v in ready], 0.9, 0, 10e-6) == pytest.approx(6e-6)
+
+
+def power_up_file(path, final, reference=30e-9):
+    time, trim = exponential(final, 2.5e-6, 0.5e-6, stop=6e-6)
+    rows = [f"{t} {current} {t} {reference} {t} {0.0 if t > 3e-6 else 1.8}\n"
+            for t, current in zip(time, trim)]
+    (path / "power_up.txt").write_text("".join(rows))
+
+
+def test_power_up_counts_valid_trits_before_the_slice_current_settles(tmp_path):
+    power_up_file(tmp_path, 30e-9)
+    figures = power_up(tmp_path, 1.8)
+    # trits registered at 3.02, 3.12, ... 4.92 us are valid, and those before 4.0 us early
+    assert figures["valid_trits"] == 20
+    assert figures["early_trits"] == 10
+
+
+def test_power_up_counts_every_valid_trit_when_the_current_never_comes_up(tmp_path):
+    power_up_file(tmp_path, 10e-9)
+    figures = power_up(tmp_path, 1.8)
+    assert figures["early_trits"] == figures["valid_trits"] == 20
+
+
+def test_missing_or_garbled_files_fail(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert main(["ramps"]) == 1
+    assert main(["power_up"]) == 1
+    (tmp_path / "startup_bias.txt").write_text("0 1 0 1 0 1 0 x 0 1\n")
+    (tmp_path / "power_up.txt").write_text("0 1 0 1\n")
+    assert main(["ramps"]) == 1
+    assert main(["power_up"]) == 1
+    assert main([]) == 2
+    assert "settle_us" not in capsys.readouterr().out
+
+
+def test_missing_supply_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert main(["ramps"]) == 1
