@@ -169,13 +169,58 @@ front end as it was, and they have not been repeated since.
        5 % of its own final value, so the start-up bench passes it.
      - serious
      - A second bias at full supply, started by a nodeset, is the conducting
-       reference. A current that ends below half of it has not started and
-       counts as never settled. The planted fault ties the start-up sense
-       device's gate to VSS.
+       reference. A current that ends more than 10 % away from it has not
+       reached its level and counts as never settled.
      - startup row and its fault.
-     - The bench works as intended: with the fault the bias stays dead after
-       the 1 us ramp at every corner and after the 100 us ramp at tt and
-       ss_cold, with INVALID high throughout, while the clean design
-       settles in 4.57 us at tt and 3.20 us at ff_hot. bias_startup misses at
-       ss_cold (10.36 us, a late restart after the bench's power-down), so
-       the fault is not counted yet and stands in the pending list.
+     - The reference now also bounds the final value: a current that ends
+       more than 10 % away from it counts as never settled. The planted
+       fault draws the start-up injector's gate on the inverted start-up
+       node. With the patch applied to a copy, the bias never reaches its
+       level in any window at any corner, so bias_startup has no value and
+       fails (``signoff sim`` at tt, ss_cold and ff_hot on the patched
+       netlist). The fault phase of ``signoff run`` has not been run.
+   * - R13
+     - The start-up node is held by a MIM capacitor with no discharge path,
+       so it keeps its charge through a 17 us power-down at ss_cold and the
+       bias restarts 10.36 us after the ramp.
+     - serious
+     - The start-up senses the core's current (a copy of VBN pulls the
+       start-up node down against a weak pull-up) and injects into the
+       mirror gate while that current is absent. The node holds no charge
+       of its own, and a small capacitor to VDD only lifts it with a
+       rising supply.
+     - startup row: ramps of 1 us, 1 us after a 3 us power-down, and 100 us,
+       on trim_bias with both comparators as its load.
+     - Met: 2.70 us at tt, 3.21 us at ss_cold, 2.15 us at ff_hot
+       (``signoff sim``, schematic). The restart after the power-down takes
+       no longer than the first start.
+   * - R17, R25
+     - The Vgs/R loop has no stability shown, and with little current in
+       its resistor its margin falls to 13 to 18 degrees.
+     - serious
+     - The loop is compensated by a MIM of about 100 fF on the Vgs device's
+       drain, with no capacitor on the resistor node. A metal link at the
+       follower's gate lets the stability bench open the loop.
+     - stability row: loop gain broken at the follower's gate by a large
+       inductor and capacitor, both comparators as load.
+     - Met: 82.1 degrees at tt, 83.7 at ss_cold, 79.3 at ff_hot, unity gain
+       at 1.3 to 1.8 MHz (``signoff sim``, schematic).
+   * - R20, R27
+     - VBT carries the slice gates and settles slowly, and INVALID clears at
+       a 0.91 V supply before the bias has started.
+     - serious
+     - VBT and VBC each get a start-up drive, a PMOS that a current detector
+       turns on while its branch carries less than 0.85 of its share.
+       READY rises about 4 us after the core current is present and both
+       detectors are satisfied, and the encoder holds INVALID while READY is
+       low.
+     - startup row on the slice current behind a cascode on VBC, and its
+       ready_before_settled count; power_up bench, trits registered valid
+       before the slice current settles.
+     - bias_startup is met (above). READY rises after the currents have
+       settled after both 1 us ramps at every corner, but during the 100 us
+       ramp it rises at 0.8 to 1.3 V before they have (listed as pending).
+       The power_up bench at tt (2 us ramp, clock from the start, no reset
+       pulse, codes 144 and 97 on the ramping supply) registers no valid
+       trit in its 5 us, so no trit reads valid before the slice current
+       has settled. It stops before READY rises, and it was run at tt only.

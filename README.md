@@ -45,7 +45,8 @@ where the row sets them). Rows marked open are listed in `signoff/pending`.
 | input_noise, .noise estimate (mV) | at most 1.5 | 1.24 | 1.12 | 1.36 | met |
 | power (uW) | at most 50 | 44.9 | | | met |
 | energy_per_trit, stretch (pJ) | at most 2 | 4.49 | 3.44 | 6.35 | missed, gates nothing |
-| bias_startup (us) | at most 10 | 4.57 | 10.36 | 3.20 | open |
+| bias_startup (us) | at most 10 | 2.70 | 3.21 | 2.15 | met |
+| bias_loop_stability (deg) | at least 45 | 82.1 | 83.7 | 79.3 | met |
 | logic_reset, unknown outputs | at most 0 | 0 | | | met |
 | model_agreement, model_trit_error_rate | | | | | not built |
 | trim_logic, trim_logic_dies | | | | | not built |
@@ -53,9 +54,10 @@ where the row sets them). Rows marked open are listed in `signoff/pending`.
 
 The trim words found by the pattern bench were 144 and 97 at tt, 138 and 112
 at ss_cold, and 148 and 93 at ff_hot (comparator A for +15 mV, comparator B
-for -15 mV). The planted start-up fault leaves the bias dead after the 1 us ramp at every
-corner and after the 100 us ramp at tt and ss_cold, but it is not counted yet
-because bias_startup misses at ss_cold without it.
+for -15 mV). The bias_startup and bias_loop_stability figures come from `signoff sim` runs
+of the start-up and stability benches at each corner after the trim bias got
+its current-sensing start-up, its VBT and VBC start-up drive and READY; the
+other rows were not rerun for that change.
 The noise figure is an estimate from .noise: the comparator's input-referred
 density through the window of its integration time, plus the kT/C frozen
 across the sampling capacitors and the tracking noise on the buses. One of its
@@ -110,14 +112,24 @@ one mismatch sample.
 | power | 3 | 1.0 | 2.9 |
 | common_mode | 3 | 12.3 | 36.9 |
 | supply_step | 3 | 15.9 | 45.6 |
-| startup | 3 | 18.1 | 53.6 |
-| startup, planted fault | 3 | 21.0 | 46.4 |
+| startup | 3 | 0.2 | 0.5 |
+| power_up | 1 (tt only) | 4.6 | |
+| stability | 3 | 0.05 | 0.1 |
 | logic_reset | 1 | 0.0 | 0.0 |
 
 The whole of `.ci/run` took 65.4 minutes of wall time (309 CPU minutes):
 about 1 minute of build and pytest, 44 minutes for the benches, and 21 minutes
 for the planted fault, which reruns the start-up bench at every corner. A
 machine with 2 cores would take about three times as long.
+
+The startup, power_up and stability rows were measured later with `signoff
+sim`, one corner at a time, after the start-up bench was split. The supply
+ramps now run on trim_bias with both comparators as its load (about 10 s a
+corner), and the clocked power-up of the whole front end is its own bench,
+because a powered-down front end in the same transient still cost its
+matrix at every step and pushed the run past 10 minutes. The power_up bench
+was run at tt only, and it will run at ss_cold and ff_hot in the next whole
+run. The planted fault now reruns the 10 s start-up bench.
 
 ## Layout of the repository
 
