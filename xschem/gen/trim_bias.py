@@ -6,6 +6,9 @@ R2_L = 1650
 # start-up pull-up, devices in series
 PULL_UP_STAGES = 4
 
+# fingers of the vbt diode m13; the trim detector's sink must follow it
+VBT_DIODE_FINGERS = 24
+
 
 def inverter(s, out, inp, reason, names):
     s.mos(PFET, out, inp, "VDD", "VDD", 0.42, 0.15, 1, reason, names[0])
@@ -67,12 +70,13 @@ def trim_bias(path):
     s.mim("VBT", "VSS", 12, 12, "kickback decoupling", "C3")
 
     # vbt start-up drive
-    # trim is high while one finger of m13 carries less than 0.85 of the current that each
-    # of its 24 fingers will carry, so this group follows the finger count of m13; the
+    # trim is high while the sink carries less than 0.85 of a 24th of the vbt current; the
     # threshold is set by the sink's length, because narrower copies of the sources drift
-    s.mos(PFET, "TRIM", "VP", "VDD", "VDD", 2.16, 4, 1, "ptat share of one m13 finger", "M40")
-    s.mos(PFET, "TRIM", "DY", "VDD", "VDD", 2, 0.5, 2, "ctat share of one m13 finger", "M41")
-    s.mos(NFET, "TRIM", "VBT", "VSS", "VSS", 1, 3.4, 1, "one m13 finger, l 4 / 3.4 = 1 / 0.85", "M42")
+    sink = VBT_DIODE_FINGERS // 24
+    s.mos(PFET, "TRIM", "VP", "VDD", "VDD", 2.16, 4, 1, "a 24th of the ptat share", "M40")
+    s.mos(PFET, "TRIM", "DY", "VDD", "VDD", 2, 0.5, 2, "a 24th of the ctat share", "M41")
+    s.mos(NFET, "TRIM", "VBT", "VSS", "VSS", sink, 3.4, sink,
+          "a 24th of m13's fingers at l 3.4, so 1 / 0.85 of its share", "M42")
     nand(s, "KICK_T", "TRIM", "UP", "KT", "drive on while trim is short and the core runs",
          ["M43", "M44", "M45", "M46"])
     s.mos(PFET, "VBT", "KICK_T", "VDD", "VDD", 1, 1, 1, "brings the slice gates up, 10 to 40 ua", "M47")
