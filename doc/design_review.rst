@@ -220,7 +220,7 @@ front end as it was, and they have not been repeated since.
      - bias_startup is met (above). READY rises after the currents have
        settled after both 1 us ramps at every corner, but during the 100 us
        ramp it rises at 0.8 to 1.3 V before they have (listed as pending).
-       The power_up bench at tt (2 us ramp, clock from the start, no reset
-       pulse, codes 144 and 97 on the ramping supply) registers no valid
-       trit in its 5 us, so no trit reads valid before the slice current
-       has settled. It stops before READY rises, and it was run at tt only.
+       The power_up bench (2 us ramp, clock from the start, no reset pulse,
+       codes 144 and 97 on the ramping supply) registers no valid trit in
+       its 5 us at any corner, so no trit reads valid before the slice
+       current has settled. It stops before READY rises.

@@ -113,7 +113,7 @@ one mismatch sample.
 | common_mode | 3 | 12.3 | 36.9 |
 | supply_step | 3 | 15.9 | 45.6 |
 | startup | 3 | 0.2 | 0.5 |
-| power_up | 1 (tt only) | 4.6 | |
+| power_up | 3 | 4.6 | 13.5 |
 | stability | 3 | 0.05 | 0.1 |
 | logic_reset | 1 | 0.0 | 0.0 |
 
@@ -127,9 +127,7 @@ sim`, one corner at a time, after the start-up bench was split. The supply
 ramps now run on trim_bias with both comparators as its load (about 10 s a
 corner), and the clocked power-up of the whole front end is its own bench,
 because a powered-down front end in the same transient still cost its
-matrix at every step and pushed the run past 10 minutes. The power_up bench
-was run at tt only, and it will run at ss_cold and ff_hot in the next whole
-run. The planted fault now reruns the 10 s start-up bench.
+matrix at every step and pushed the run past 10 minutes. The planted fault now reruns the 10 s start-up bench.
 
 ## Layout of the repository
 
