@@ -7,7 +7,7 @@ stayed near 0.15 V for 2.5 us, and the core started 3 us late. The stack's own
 channel, about 0.7 pF spread along 200 um of gate length, charges through the
 stack's resistance, so its time constant is microseconds. Four devices in
 series start the core within about 1 us of the ramp's end, for a standing
-current of about 100 nA, and the sense device was made six core diodes wide to
-keep five times that in hand.
+current of about 100 nA, and the sense device was made six units wide to keep
+five times that in hand.
 
 The figures come from a 10 us ramp of trim_bias with both comparators as its load at tt, on the schematic.
