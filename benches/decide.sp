@@ -9,7 +9,8 @@ rvcm vcm_source vcm 200
 * its own bias and its own latch
 .include build/netlist/trim_bias.spice
 .include build/netlist/sr_latch.spice
-xbias vdd 0 vbn vbt vbc trim_bias
+xbias vdd 0 vbn vbt vbc ready trim_bias
+cready ready 0 3f
 xlatch vdd 0 sn rn q q_n dec sr_latch
 cq q 0 3f
 cqn q_n 0 3f
