@@ -41,6 +41,9 @@ while index < 3
     let outputs_b = v(xfe.sn_b) * v(xfe.rn_b) / slot_vdd
     meas tran edge_a when v(xfe.clkc)=$&half rise=2
     meas tran edge_b when v(xfe.clkc)=$&half rise=4
+    * a failed measure keeps its old value, so an undecided comparator reads as 1 s
+    let out_a = 1
+    let out_b = 1
     meas tran out_a when outputs_a=$&half fall=1 from=$&edge_a
     meas tran out_b when outputs_b=$&half fall=1 from=$&edge_b
     let time_a = 1e9 * (out_a - edge_a)

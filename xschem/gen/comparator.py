@@ -3,9 +3,9 @@ from sheet import NFET, NFET_LVT, PFET, Sheet, target
 # unit slice and tail sizes
 UNIT_W = 0.42
 UNIT_L = 7.9
-TAIL_FINGERS = 52
+TAIL_FINGERS = 10
 CASCODE_W = 4
-REPLICA_UNITS = 3
+DRAIN_CAP = 1.5
 
 
 def comparator(path):
@@ -24,29 +24,24 @@ def comparator(path):
     s.mos(PFET, "RN", "SN", "VDD", "VDD", 1, 0.3, 1, "latch pmos", "M6", (400, 200))
     s.mos(PFET, "SN", "CLKC", "VDD", "VDD", 0.5, 0.15, 1, "output precharge", "M7", (0, 0))
     s.mos(PFET, "RN", "CLKC", "VDD", "VDD", 0.5, 0.15, 1, "output precharge", "M8", (400, 0))
-    s.mos(PFET, "DP", "CLKC", "VDD", "VDD", 0.5, 0.15, 1,
-          "drain precharge, also carries the slice current in reset", "M9", (800, 0))
-    s.mos(PFET, "DN", "CLKC", "VDD", "VDD", 0.5, 0.15, 1,
-          "drain precharge, also carries the slice current in reset", "M10", (1200, 0))
+    s.mos(PFET, "DP", "CLKC", "VDD", "VDD", 1, 0.15, 1,
+          "drain precharge, carries tail and slices in reset", "M9", (800, 0))
+    s.mos(PFET, "DN", "CLKC", "VDD", "VDD", 1, 0.15, 1,
+          "drain precharge, carries tail and slices in reset", "M10", (1200, 0))
+    s.mim("DP", "VSS", DRAIN_CAP, DRAIN_CAP, "matched drain capacitance, sets the integration", "C3", (800, 300))
+    s.mim("DN", "VSS", DRAIN_CAP, DRAIN_CAP, "matched drain capacitance, sets the integration", "C4", (1200, 300))
 
-    # tail
-    s.mos(NFET, "TS", "NB", "VSS", "VSS", round(0.5 * TAIL_FINGERS, 2), 1, TAIL_FINGERS,
+    # tail, never switched
+    # the pair's source and the tail's drain stay at their operating levels
+    # through reset, so nothing is shared at the clock edge; the drain precharge
+    # devices carry the tail in reset
+    s.mos(NFET, "TAIL", "NB", "VSS", "VSS", round(0.5 * TAIL_FINGERS, 2), 1, TAIL_FINGERS,
           f"tail, {TAIL_FINGERS} fingers of the local diode", "M11", (200, 1000))
-    s.mos(NFET, "TAIL", "CLKC", "TS", "VSS", 1, 0.15, 1, "clock switch above the tail source", "M12", (200, 800))
     s.mos(NFET, "PB", "VBN", "VSS", "VSS", 1, 4, 1, "unit copy of vbn", "M22", (200, 1600))
     s.mos(PFET, "PB", "PB", "VDD", "VDD", 1, 2, 1, "pmos mirror diode", "M23", (200, 1200))
     s.mos(PFET, "NB", "PB", "VDD", "VDD", 1, 2, 1, "pmos mirror output", "M24", (500, 1200))
-    s.mos(NFET, "VSS", "NB", "VSS", "VSS", 20, 5, 4, "decap, holds nb through the clock edge", "M26", (500, 1900))
+    s.mos(NFET, "VSS", "NB", "VSS", "VSS", 20, 5, 4, "decap, holds nb when the tail collapses", "M26", (500, 1900))
     s.mos(NFET, "NB", "NB", "VSS", "VSS", 0.5, 1, 1, "small local diode, one tail finger", "M25", (500, 1600))
-
-    # tail hold during reset
-    s.mos(NFET_LVT, "VDD", "VCM", "REP", "VSS", 1, 1, 1, "replica follower at vcm", "M13", (800, 600))
-    s.mos(NFET, "REP", "CLKB", "TAIL", "VSS", 0.42, 0.15, 1, "joins replica to tail in reset", "M14", (800, 800))
-    s.mos(NFET, "REP", "VBN", "HS", "VSS", REPLICA_UNITS, 4, REPLICA_UNITS,
-          f"replica sink, {REPLICA_UNITS} units, pair current density", "M15", (1200, 800))
-    s.mos(NFET, "HS", "CLKB", "VSS", "VSS", 0.42, 0.15, 1, "replica off while comparing", "M16", (1200, 1000))
-    s.mos(PFET, "CLKB", "CLKC", "VDD", "VDD", 0.84, 0.15, 1, "clock inverter", "M17", (800, 1200))
-    s.mos(NFET, "CLKB", "CLKC", "VSS", "VSS", 0.42, 0.15, 1, "clock inverter", "M18", (800, 1400))
 
     # trim cascodes
     s.mos(NFET, "DP", "VBC", "SUMP", "VSS", CASCODE_W, 0.5, 2, "trim cascode, inp side", "M19", (1600, 400))
