@@ -3,9 +3,9 @@ from sheet import NFET, NFET_LVT, PFET, Sheet, target
 # unit slice and tail sizes
 UNIT_W = 0.42
 UNIT_L = 7.9
-TAIL_FINGERS = 10
+TAIL_FINGERS = 11
 CASCODE_W = 4
-DRAIN_CAP = 1.5
+DRAIN_CAP = 2
 
 
 def comparator(path):

@@ -40,8 +40,8 @@ def trim_bias(path):
     # vbt
     s.mos(PFET, "VBT", "VP", "VDD", "VDD", 51.84, 4, 24, "ptat share of i_t, 24 units' worth", "M11")
     s.mos(PFET, "VBT", "DY", "VDD", "VDD", 48, 0.5, 48, "ctat share of i_t, 6 times the ctat branch", "M12")
-    s.mos(NFET, "VBT", "VBT", "VSS", "VSS", 124.8, 4, 24,
-          "24 fingers of W 5.2 at 100 na, the unit slice at a fifth of its first current", "M13")
+    s.mos(NFET, "VBT", "VBT", "VSS", "VSS", 113.52, 4, 24,
+          "24 fingers of W 4.73 at 100 na, the unit slice at a fifth of its first current", "M13")
     s.mim("VBT", "VSS", 12, 12, "kickback decoupling", "C3")
 
     # vbc
