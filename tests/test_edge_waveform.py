@@ -1,0 +1,74 @@
+import re
+import subprocess
+
+import pytest
+
+from ngspice_toy import ROOT
+
+TOY = ROOT / "tests" / "cases" / "edge_toy.sp"
+
+
+def run_edge(folder, *edits):
+    deck = TOY.read_text().replace("@RUN@", "source review/edge_measure.ngs")
+    for old, new in edits:
+        assert old in deck
+        deck = deck.replace(old, new)
+    (folder / "toy.sp").write_text(deck)
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nsetcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+    done = subprocess.run(["ngspice", "-b", "toy.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    figures = {}
+    for line in done.stdout.splitlines():
+        match = re.match(r"^(\w+) = (\S+)$", line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return done.returncode, figures, done.stdout + done.stderr
+
+
+def test_known_waveform(tmp_path):
+    code, figures, _ = run_edge(tmp_path)
+    assert code == 0
+    expected = {
+        "decision_a_ns": 10, "decision_b_ns": 5,
+        "tail_a_before_mv": 400, "tail_a_move_1p5ns_mv": -3,
+        "tail_a_move_decision_mv": -20, "tail_b_move_decision_mv": -10,
+        "bus_difference_before_mv": 12, "bus_difference_1p5ns_mv": 12.3,
+        "bus_difference_decision_a_mv": 14, "bus_difference_decision_b_mv": 13,
+        "bus_common_kick_mv": -5,
+    }
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, abs=0.1), name
+
+
+def test_later_decision_and_reversed_bus(tmp_path):
+    code, figures, _ = run_edge(tmp_path, ("shift=0 swing=14m", "shift=20n swing=-14m"))
+    assert code == 0
+    assert figures["decision_a_ns"] == pytest.approx(30, abs=0.1)
+    assert figures["bus_difference_decision_a_mv"] == pytest.approx(-14, abs=0.1)
+    assert figures["bus_difference_decision_b_mv"] == pytest.approx(-1, abs=0.1)
+
+
+def test_comparators_in_the_other_order(tmp_path):
+    code, figures, _ = run_edge(tmp_path, ("shift=0 swing=14m", "shift=-6n swing=14m"))
+    assert code == 0
+    assert figures["decision_a_ns"] == pytest.approx(4, abs=0.1)
+    assert figures["decision_b_ns"] == pytest.approx(5, abs=0.1)
+    assert figures["bus_common_kick_mv"] == pytest.approx(-4, abs=0.1)
+
+
+def test_missing_bus_fails(tmp_path):
+    code, figures, out = run_edge(tmp_path, ("vbusn busn", "vbusn busx"))
+    assert code == 3
+    assert "not read" in out
+    assert "bus_difference_decision_a_mv" not in figures
+
+
+def test_undecided_comparator_fails(tmp_path):
+    code, _, out = run_edge(tmp_path, ("vrnb rn_b ground pwl(0 1.8 {edge+4n} 1.8 {edge+6n} 0)", "vrnb rn_b ground 1.8"))
+    assert code == 3
+    assert "did not decide" in out
+
+
+def test_too_few_edges_fails(tmp_path):
+    code, _, out = run_edge(tmp_path, ("let edge_count = 3", "let edge_count = 30"))
+    assert code == 3
+    assert "fewer than" in out
