@@ -1,9 +1,10 @@
-from sheet import NFET, NFET_LVT, PFET, Sheet, target
+from sheet import NFET, NFET_LVT, PFET, PFET_LVT, Sheet, target
 
 # unit slice and tail sizes
 UNIT_W = 0.42
 UNIT_L = 7.9
 TAIL_FINGERS = 11
+TAIL_W = 2
 CASCODE_W = 4
 DRAIN_CAP = 2
 
@@ -18,10 +19,12 @@ def comparator(path):
     # input pair and latch
     s.mos(NFET_LVT, "DP", "INP", "TAIL", "VSS", 8, 1, 2, "lvt pair, W L 8 um2 for offset", "M1", (0, 600))
     s.mos(NFET_LVT, "DN", "INN", "TAIL", "VSS", 8, 1, 2, "lvt pair, W L 8 um2 for offset", "M2", (400, 600))
-    s.mos(NFET, "SN", "RN", "DP", "VSS", 1, 0.3, 1, "latch nmos", "M3", (0, 400))
-    s.mos(NFET, "RN", "SN", "DN", "VSS", 1, 0.3, 1, "latch nmos", "M4", (400, 400))
-    s.mos(PFET, "SN", "RN", "VDD", "VDD", 1, 0.3, 1, "latch pmos", "M5", (0, 200))
-    s.mos(PFET, "RN", "SN", "VDD", "VDD", 1, 0.3, 1, "latch pmos", "M6", (400, 200))
+    s.mos(NFET_LVT, "SN", "RN", "DP", "VSS", 1, 0.3, 1,
+          "latch nmos, lvt because its source sits high while the drains fall slowly", "M3", (0, 400))
+    s.mos(NFET_LVT, "RN", "SN", "DN", "VSS", 1, 0.3, 1,
+          "latch nmos, lvt because its source sits high while the drains fall slowly", "M4", (400, 400))
+    s.mos(PFET_LVT, "SN", "RN", "VDD", "VDD", 1, 0.35, 1, "latch pmos, lvt to regenerate early", "M5", (0, 200))
+    s.mos(PFET_LVT, "RN", "SN", "VDD", "VDD", 1, 0.35, 1, "latch pmos, lvt to regenerate early", "M6", (400, 200))
     s.mos(PFET, "SN", "CLKC", "VDD", "VDD", 0.5, 0.15, 1, "output precharge", "M7", (0, 0))
     s.mos(PFET, "RN", "CLKC", "VDD", "VDD", 0.5, 0.15, 1, "output precharge", "M8", (400, 0))
     s.mos(PFET, "DP", "CLKC", "VDD", "VDD", 1, 0.15, 1,
@@ -35,13 +38,14 @@ def comparator(path):
     # the pair's source and the tail's drain stay at their operating levels
     # through reset, so nothing is shared at the clock edge; the drain precharge
     # devices carry the tail in reset
-    s.mos(NFET, "TAIL", "NB", "VSS", "VSS", round(0.5 * TAIL_FINGERS, 2), 1, TAIL_FINGERS,
-          f"tail, {TAIL_FINGERS} fingers of the local diode", "M11", (200, 1000))
+    s.mos(NFET, "TAIL", "NB", "VSS", "VSS", round(TAIL_W * TAIL_FINGERS, 2), 1, TAIL_FINGERS,
+          f"tail, {TAIL_FINGERS} fingers of the local diode, wide for headroom at a -200 mV shift",
+          "M11", (200, 1000))
     s.mos(NFET, "PB", "VBN", "VSS", "VSS", 1, 4, 1, "unit copy of vbn", "M22", (200, 1600))
     s.mos(PFET, "PB", "PB", "VDD", "VDD", 1, 2, 1, "pmos mirror diode", "M23", (200, 1200))
     s.mos(PFET, "NB", "PB", "VDD", "VDD", 1, 2, 1, "pmos mirror output", "M24", (500, 1200))
     s.mos(NFET, "VSS", "NB", "VSS", "VSS", 20, 5, 4, "decap, holds nb when the tail collapses", "M26", (500, 1900))
-    s.mos(NFET, "NB", "NB", "VSS", "VSS", 0.5, 1, 1, "small local diode, one tail finger", "M25", (500, 1600))
+    s.mos(NFET, "NB", "NB", "VSS", "VSS", TAIL_W, 1, 1, "local diode, one tail finger", "M25", (500, 1600))
 
     # trim cascodes
     s.mos(NFET, "DP", "VBC", "SUMP", "VSS", CASCODE_W, 0.5, 2, "trim cascode, inp side", "M19", (1600, 400))
