@@ -20,6 +20,7 @@ alterparam d2 = 0.015
 alterparam d3 = 0.015
 reset
 save v(xfe.clkc) v(xfe.busp) v(xfe.busn) v(xfe.xcmpa.tail) v(xfe.xcmpb.tail) v(xfe.sn_a) v(xfe.rn_a) v(xfe.sn_b) v(xfe.rn_b)
+save v(xfe.xcmpa.dp) v(xfe.xcmpa.dn) v(xfe.xcmpb.dp) v(xfe.xcmpb.dn)
 tran 0.5n 10.1u
 
 let edge_count = 100

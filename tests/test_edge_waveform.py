@@ -34,6 +34,7 @@ def test_known_waveform(tmp_path):
         "bus_difference_before_mv": 12, "bus_difference_1p5ns_mv": 12.3,
         "bus_difference_decision_a_mv": 14, "bus_difference_decision_b_mv": 13,
         "bus_common_kick_mv": -5,
+        "drain_difference_a_mv": -2, "drain_difference_b_mv": 3.5,
     }
     for name, value in expected.items():
         assert figures[name] == pytest.approx(value, abs=0.1), name
@@ -55,8 +56,9 @@ def test_comparators_in_the_other_order(tmp_path):
     assert figures["bus_common_kick_mv"] == pytest.approx(-4, abs=0.1)
 
 
-def test_missing_bus_fails(tmp_path):
-    code, figures, out = run_edge(tmp_path, ("vbusn busn", "vbusn busx"))
+@pytest.mark.parametrize("edit", [("vbusn busn", "vbusn busx"), ("vdpb xcmpb.dp", "vdpb xcmpb.dx")])
+def test_missing_node_fails(tmp_path, edit):
+    code, figures, out = run_edge(tmp_path, edit)
     assert code == 3
     assert "not read" in out
     assert "bus_difference_decision_a_mv" not in figures

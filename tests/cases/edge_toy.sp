@@ -8,6 +8,10 @@ vbusp busp ground pwl(0 0.906 {edge} 0.906 {edge+10n} {0.9+swing/2-0.01} {edge+4
 vbusn busn ground pwl(0 0.894 {edge} 0.894 {edge+10n} {0.9-swing/2-0.01} {edge+40n} {0.9-swing/2-0.01})
 vsna sn_a ground pwl(0 1.8 {edge+9n+shift} 1.8 {edge+11n+shift} 0)
 vrna rn_a ground 1.8
+vdpa xcmpa.dp ground 1.79
+vdna xcmpa.dn ground 1.792
+vdpb xcmpb.dp ground 1.795
+vdnb xcmpb.dn ground 1.7915
 vsnb sn_b ground 1.8
 vrnb rn_b ground pwl(0 1.8 {edge+4n} 1.8 {edge+6n} 0)
 .ends
