@@ -35,9 +35,8 @@ def comparator(path):
     s.mim("DN", "VSS", DRAIN_CAP, DRAIN_CAP, "matched drain capacitance, sets the integration", "C4", (1200, 300))
 
     # tail, never switched
-    # the pair's source and the tail's drain stay at their operating levels
-    # through reset, so nothing is shared at the clock edge; the drain precharge
-    # devices carry the tail in reset
+    # the tail runs through the pair in reset too, carried by the drain precharge
+    # devices, so the pair's source holds its level and shares no charge at the edge
     s.mos(NFET, "TAIL", "NB", "VSS", "VSS", round(TAIL_W * TAIL_FINGERS, 2), 1, TAIL_FINGERS,
           f"tail, {TAIL_FINGERS} fingers of the local diode, wide for headroom at a -200 mV shift",
           "M11", (200, 1000))
