@@ -7,7 +7,8 @@ R2_L = 1650
 PULL_UP_STAGES = 4
 
 # fingers of the vbt diode m13; the trim detector's sink must follow it
-VBT_DIODE_FINGERS = 24
+# width of one of the 24 fingers of the vbt diode
+VBT_FINGER_W = 4.73
 
 
 def inverter(s, out, inp, reason, names):
@@ -65,18 +66,17 @@ def trim_bias(path):
     # vbt
     s.mos(PFET, "VBT", "VP", "VDD", "VDD", 51.84, 4, 24, "ptat share of i_t, 24 units' worth", "M11")
     s.mos(PFET, "VBT", "DY", "VDD", "VDD", 48, 0.5, 48, "ctat share of i_t, 6 times the ctat branch", "M12")
-    s.mos(NFET, "VBT", "VBT", "VSS", "VSS", 24, 4, 24,
-          "24 unit fingers at 100 na, to charge the slice gates fast at start-up", "M13")
+    s.mos(NFET, "VBT", "VBT", "VSS", "VSS", round(24 * VBT_FINGER_W, 2), 4, 24,
+          "24 fingers of W 4.73 at 100 na, the unit slice at a fifth of its first current", "M13")
     s.mim("VBT", "VSS", 12, 12, "kickback decoupling", "C3")
 
     # vbt start-up drive
     # trim is high while the sink carries less than 0.85 of a 24th of the vbt current; the
     # threshold is set by the sink's length, because narrower copies of the sources drift
-    sink = VBT_DIODE_FINGERS // 24
     s.mos(PFET, "TRIM", "VP", "VDD", "VDD", 2.16, 4, 1, "a 24th of the ptat share", "M40")
     s.mos(PFET, "TRIM", "DY", "VDD", "VDD", 2, 0.5, 2, "a 24th of the ctat share", "M41")
-    s.mos(NFET, "TRIM", "VBT", "VSS", "VSS", sink, 3.4, sink,
-          "a 24th of m13's fingers at l 3.4, so 1 / 0.85 of its share", "M42")
+    s.mos(NFET, "TRIM", "VBT", "VSS", "VSS", VBT_FINGER_W, 3.4, 1,
+          "one finger of m13 at l 3.4, so 1 / 0.85 of its share", "M42")
     nand(s, "KICK_T", "TRIM", "UP", "KT", "drive on while trim is short and the core runs",
          ["M43", "M44", "M45", "M46"])
     s.mos(PFET, "VBT", "KICK_T", "VDD", "VDD", 1, 1, 1, "brings the slice gates up, 10 to 40 ua", "M47")
