@@ -25,7 +25,7 @@ xcmpb vddb 0 busp_bias busn_bias clkc_bias vcm_bias vbn_bias vbt_bias vbc_bias
 
 * tail and slice currents of comparator A, through one tail finger and one unit slice
 vprobe_tail probe_tail 0 0.6
-xtail probe_tail xcmpa.nb 0 0 sky130_fd_pr__nfet_01v8 l=1 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtail probe_tail xcmpa.nb 0 0 sky130_fd_pr__nfet_01v8 l=1 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vprobe_trim probe_trim 0 1
 xcascode probe_trim vbc_bias unit 0 sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xslice unit xcmpa.vs 0 0 sky130_fd_pr__nfet_01v8 l=7.9 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
