@@ -33,10 +33,6 @@ echo "shift_28_mv = $&move_28"
 echo "shift_mv = $&shift"
 
 * sampling gain of each side and bus settling, from the shift alone
-alterparam d0 = 0
-alterparam d1 = 0
-alterparam d2 = 0
-alterparam d3 = 0
 let cm_index = 0
 while cm_index < 2
   let cm_shift = 0.4 * cm_index - 0.2

@@ -7,12 +7,9 @@ vdd vdd 0 {vdd}
 
 .control
 let th_center = vector(4) * 0
-let offset_a = 0
-let offset_b = 0
-let networks_a = 0
-let networks_b = 0
 let th_span = 0.05
-let th_steps = 10
+let th_steps = 9
+let th_warmup = 4
 source benches/lib/threshold.ngs
 
 let offset_a = 1000 * (th_result0 + th_result1) / 2

@@ -1,9 +1,10 @@
 * supply_step: threshold shift from a 100 mV VDD step landing in the comparison
 
-* the step rises with a 1 ns edge at land after each rising clock edge, and
-* falls back at the falling edge, before the next network releases its tops
-.param step=0 land=2.5n
-vdd vdd 0 pulse({vdd} {vdd+step} {50n+land-0.5n} 1n 1n {49n-land} 100n)
+* the step rises with a 1 ns edge land after each rising clock edge and falls
+* back 42 ns after it, after the decision and 8 ns ahead of the falling edge,
+* so the other network sees the step only while its tops are held at VCM
+.param step=0 land=2.5n back=42n
+vdd vdd 0 pulse({vdd} {vdd+step} {50n+land-0.5n} 1n 1n {back-land-1n} 100n)
 .include benches/lib/front_end.spice
 .include benches/lib/reference.spice
 .include benches/lib/slot_lines.spice

@@ -16,6 +16,7 @@ AMPLITUDE = 30e-3
 TARGET = 15e-3
 ENCODER = ROOT / "build" / "rtl" / "trit_encoder_cosim.vvp"
 PATTERN = ROOT / "tests" / "cases" / "pattern100.txt"
+WARMUP_PERIODS = 4
 
 
 def deck(title, header, netlist, body, conditions=""):
@@ -30,6 +31,7 @@ def trim(folder, header, netlist, conditions=""):
 .control
 let sar_target_a = {TARGET}
 let sar_target_b = {-TARGET}
+let sar_warmup = {WARMUP_PERIODS}
 source benches/lib/trim_search.ngs
 echo "code_a = $&sar_code_a"
 echo "code_b = $&sar_code_b"
@@ -131,7 +133,8 @@ let th_center[1] = {TARGET}
 let th_center[2] = {-TARGET}
 let th_center[3] = {-TARGET}
 let th_span = 0.016
-let th_steps = 9
+let th_steps = 8
+let th_warmup = {WARMUP_PERIODS}
 source benches/lib/threshold.ngs
 echo "threshold_a = $&th_result0"
 echo "threshold_a_other = $&th_result1"

@@ -6,6 +6,7 @@ BISECT = """
 let th_center = vector(4) * 0
 let th_span = 0.05
 let th_steps = 12
+let th_warmup = 4
 source benches/lib/threshold.ngs
 echo "th0 = $&th_result0"
 echo "th1 = $&th_result1"
@@ -29,15 +30,22 @@ def test_swapped_thresholds_follow_their_slots(tmp_path):
     assert figures["th1"] == pytest.approx(7.3e-3, abs=50e-6)
 
 
-def test_inverted_decision_does_not_give_the_threshold(tmp_path):
+def test_inverted_decision_runs_out_of_its_span_and_fails(tmp_path):
     # a comparator wired the wrong way round drives the search to an end of its range
-    code, figures, _ = run_toy(tmp_path, BISECT, ("qlow=0 qhigh=1.8", "qlow=1.8 qhigh=0"))
-    assert code == 0
-    assert abs(figures["th0"] - SET["th0"]) > 20e-3
+    code, figures, out = run_toy(tmp_path, BISECT, ("qlow=0 qhigh=1.8", "qlow=1.8 qhigh=0"))
+    assert code == 3
+    assert "outside its span" in out
+    assert not figures
+
+
+def test_threshold_beyond_the_span_fails(tmp_path):
+    code, _, out = run_toy(tmp_path, BISECT, ("t2=21.7m", "t2=61.7m"))
+    assert code == 3
+    assert "slot 2 outside its span" in out
 
 
 def test_missing_decision_output_fails(tmp_path):
-    code, figures, out = run_toy(tmp_path, BISECT, ("vdecb decb 0 {decided}", "vdecb decx 0 {decided}"))
+    code, figures, out = run_toy(tmp_path, BISECT, ("vdecb decb 0 pulse", "vdecb decx 0 pulse"))
     assert code == 3
     assert "no decision read" in out
     assert not figures
@@ -75,3 +83,38 @@ def test_two_bisections_in_a_row(tmp_path):
     code, figures, _ = run_toy(tmp_path, BISECT + BISECT.replace("th0 =", "again0 ="))
     assert code == 0
     assert figures["again0"] == pytest.approx(SET["th0"], abs=50e-6)
+
+
+EDGES = """
+let slot_level = 0.02
+let slot_period = 0
+source benches/lib/slot_level.ngs
+let slot_level = -0.01
+let slot_period = 1
+source benches/lib/slot_level.ngs
+tran 0.05n 150n
+meas tran before find v(diff) at=99.4n
+meas tran middle find v(diff) at=100n
+meas tran after find v(diff) at=100.6n
+meas tran common_after find v(common) at=100.6n
+echo "before = $&before"
+echo "middle = $&middle"
+echo "after = $&after"
+echo "common_after = $&common_after"
+"""
+
+
+def test_lines_step_with_a_one_nanosecond_edge_on_the_falling_clock_edge(tmp_path):
+    code, figures, _ = run_toy(tmp_path, EDGES)
+    assert code == 0
+    assert figures["before"] == pytest.approx(0.02, abs=1e-6)
+    assert figures["middle"] == pytest.approx(0.005, abs=1e-4)
+    assert figures["after"] == pytest.approx(-0.01, abs=1e-6)
+    assert figures["common_after"] == pytest.approx(0, abs=1e-6)
+
+
+def test_shift_moves_both_lines_and_not_their_difference(tmp_path):
+    code, figures, _ = run_toy(tmp_path, "alterparam shift = -0.2\nreset\n" + EDGES)
+    assert code == 0
+    assert figures["common_after"] == pytest.approx(-0.2, abs=1e-6)
+    assert figures["after"] == pytest.approx(-0.01, abs=1e-6)

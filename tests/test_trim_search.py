@@ -5,6 +5,7 @@ from ngspice_toy import run_toy
 SEARCH = """
 let sar_target_a = {target_a}
 let sar_target_b = {target_b}
+let sar_warmup = 4
 source benches/lib/trim_search.ngs
 echo "code_a = $&sar_code_a"
 echo "code_b = $&sar_code_b"
@@ -71,6 +72,7 @@ let th_center[2] = -0.015
 let th_center[3] = -0.015
 let th_span = 0.004
 let th_steps = 10
+let th_warmup = 4
 source benches/lib/threshold.ngs
 echo "trimmed_a = $&th_result0"
 """

@@ -1,17 +1,18 @@
-* lines for four decision slots, each difference held for one clock period
-* d is the line difference against VDD at release, shift moves both lines together
+* lines for the staircase scripts: each line takes the level of the next period
+* with a 1 ns edge on every falling clock edge, and shift moves both lines together
+* two sets of levels take turns, so a script loads the set that is not driving
 
-.param d0=0 d1=0 d2=0 d3=0 shift=0
-.func line_p(d) {vdd + shift + d/2}
-.func line_n(d) {shift - d/2}
-
-vlinep linep_source 0 pwl(0 {line_p(d0)} 199.5n {line_p(d0)} 200.5n {line_p(d1)}
-+ 299.5n {line_p(d1)} 300.5n {line_p(d2)} 399.5n {line_p(d2)} 400.5n {line_p(d3)})
+.param shift=0
+vturn turn 0 pulse(0 1 99.5n 1n 1n 99n 200n)
+vlevelp_even levelp_even 0 0
+vlevelp_odd levelp_odd 0 0
+vleveln_even leveln_even 0 0
+vleveln_odd leveln_odd 0 0
+blinep linep_source 0 v = {vdd + shift} + v(levelp_even) + (v(levelp_odd) - v(levelp_even)) * v(turn)
 rlinep linep_source linep 1k
-vlinen linen_source 0 pwl(0 {line_n(d0)} 199.5n {line_n(d0)} 200.5n {line_n(d1)}
-+ 299.5n {line_n(d1)} 300.5n {line_n(d2)} 399.5n {line_n(d2)} 400.5n {line_n(d3)})
+blinen linen_source 0 v = {shift} + v(leveln_even) + (v(leveln_odd) - v(leveln_even)) * v(turn)
 rlinen linen_source linen 1k
 
 .csparam slot_vdd = {vdd}
-* decisions are read 5 ns before the falling clock edge that ends each slot
+* decisions are read 5 ns before the falling clock edge that ends each period
 .csparam slot_read_delay = {clock_high + 45n}
