@@ -13,6 +13,7 @@ let codes[2] = 255
 let th_center = vector(4) * 0
 let th_span = 0.2
 let th_steps = 11
+let th_warmup = 4
 let half = slot_vdd / 2
 let slowest = 0
 let index = 0
@@ -30,18 +31,28 @@ while index < 3
   source benches/lib/threshold.ngs
   let sign = -1
   while sign < 2
-    * comparator A through network B in the first slot, comparator B in the third
+    * comparator A through network B in the second period, then comparator B
     let line_a = th_result0 + sign * overdrive
     let line_b = th_result2 + sign * overdrive
-    alterparam d0 = $&line_a
-    alterparam d2 = $&line_b
     reset
-    tran 0.1n 400n
+    let slot_level = line_a
+    let slot_period = 0
+    source benches/lib/slot_level.ngs
+    let slot_period = 1
+    source benches/lib/slot_level.ngs
+    tran 0.1n 200n
     let outputs_a = v(xfe.sn_a) * v(xfe.rn_a) / slot_vdd
-    let outputs_b = v(xfe.sn_b) * v(xfe.rn_b) / slot_vdd
     meas tran edge_a when v(xfe.clkc)=$&half rise=2
-    meas tran edge_b when v(xfe.clkc)=$&half rise=4
     meas tran out_a when outputs_a=$&half fall=1 from=$&edge_a
+    reset
+    let slot_level = line_b
+    let slot_period = 0
+    source benches/lib/slot_level.ngs
+    let slot_period = 1
+    source benches/lib/slot_level.ngs
+    tran 0.1n 200n
+    let outputs_b = v(xfe.sn_b) * v(xfe.rn_b) / slot_vdd
+    meas tran edge_b when v(xfe.clkc)=$&half rise=2
     meas tran out_b when outputs_b=$&half fall=1 from=$&edge_b
     let time_a = 1e9 * (out_a - edge_a)
     let time_b = 1e9 * (out_b - edge_b)

@@ -9,6 +9,7 @@ vdd vdd 0 {vdd}
 let th_center = vector(4) * 0
 let th_span = 0.02
 let th_steps = 12
+let th_warmup = 4
 let short = vector(4)
 alterparam clock_high = 40n
 source benches/lib/threshold.ngs

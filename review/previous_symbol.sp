@@ -9,10 +9,11 @@ vdd vdd 0 {vdd}
 * slots 0 and 2 hold the preceding symbols, slots 1 and 3 are bisected through
 * network A: comparator A in slot 1, comparator B in slot 3
 let th_center = vector(4) * 0
-let th_span = vector(4)
+let th_span = vector(4) * 0
 let th_span[1] = 0.02
 let th_span[3] = 0.02
 let th_steps = 12
+let th_warmup = 4
 let after = vector(4)
 let prior = 0.03
 let round = 0

@@ -8,13 +8,15 @@ vdd vdd 0 pulse({vdd} {vdd+step} {50n+land-0.5n} 1n 1n {49n-land} 100n)
 .include benches/lib/front_end.spice
 .include benches/lib/reference.spice
 
-.param d0=0 d1=0 d2=0 d3=0
-.func line_n(d) {-d/2}
-vlinep linep_source vdd pwl(0 {d0/2} 199.5n {d0/2} 200.5n {d1/2}
-+ 299.5n {d1/2} 300.5n {d2/2} 399.5n {d2/2} 400.5n {d3/2})
+* the staircase's lines, with LINEP referred to the VDD pin
+vturn turn 0 pulse(0 1 99.5n 1n 1n 99n 200n)
+vlevelp_even levelp_even 0 0
+vlevelp_odd levelp_odd 0 0
+vleveln_even leveln_even 0 0
+vleveln_odd leveln_odd 0 0
+blinep linep_source vdd v = v(levelp_even) + (v(levelp_odd) - v(levelp_even)) * v(turn)
 rlinep linep_source linep 1k
-vlinen linen_source 0 pwl(0 {line_n(d0)} 199.5n {line_n(d0)} 200.5n {line_n(d1)}
-+ 299.5n {line_n(d1)} 300.5n {line_n(d2)} 399.5n {line_n(d2)} 400.5n {line_n(d3)})
+blinen linen_source 0 v = v(leveln_even) + (v(leveln_odd) - v(leveln_even)) * v(turn)
 rlinen linen_source linen 1k
 .csparam slot_vdd = {vdd}
 .csparam slot_read_delay = {clock_high + 45n}
@@ -23,6 +25,7 @@ rlinen linen_source linen 1k
 let th_center = vector(4) * 0
 let th_span = 0.15
 let th_steps = 11
+let th_warmup = 4
 let quiet = vector(4)
 source benches/lib/threshold.ngs
 let quiet[0] = th_result0

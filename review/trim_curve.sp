@@ -16,6 +16,7 @@ let codes[5] = 255
 let th_center = vector(4) * 0
 let th_span = 0.2
 let th_steps = 13
+let th_warmup = 4
 let index = 0
 let code = 0
 while index < 6
