@@ -40,7 +40,8 @@ while cm_index < 2
   reset
   tran 0.2n 200n
   * read just ahead of the clock edge, before the comparators kick the buses
-  meas tran edge when v(xfe.clkc)=0.1*slot_vdd rise=2
+  let clock_low = 0.1 * slot_vdd
+  meas tran edge when v(xfe.clkc)=$&clock_low rise=2
   let ahead = edge - 0.2e-9
   meas tran at_busp find v(xfe.busp) at=$&ahead
   meas tran at_busn find v(xfe.busn) at=$&ahead
