@@ -17,6 +17,10 @@ TARGET = 15e-3
 ENCODER = ROOT / "build" / "rtl" / "trit_encoder_cosim.vvp"
 PATTERN = ROOT / "tests" / "cases" / "pattern100.txt"
 WARMUP_PERIODS = 4
+# at ss_cold a trimmed threshold still moves by 0.25 mV over the first
+# microseconds of clocking, so the thresholds that drift judges against their
+# target are taken after 2 us
+SETTLED_PERIODS = 20
 
 
 def deck(title, header, netlist, body, conditions=""):
@@ -134,7 +138,7 @@ let th_center[2] = {-TARGET}
 let th_center[3] = {-TARGET}
 let th_span = 0.016
 let th_steps = 8
-let th_warmup = {WARMUP_PERIODS}
+let th_warmup = {SETTLED_PERIODS}
 source benches/lib/threshold.ngs
 echo "threshold_a = $&th_result0"
 echo "threshold_a_other = $&th_result1"
