@@ -19,6 +19,7 @@ let centers[2] = -0.015
 let centers[3] = -0.015
 let early = vector(4) * 0
 let bench = vector(4) * 0
+let settled = vector(4) * 0
 let late = vector(4) * 0
 
 * one bisection step a run, each run restarting from the operating point, so
@@ -44,6 +45,12 @@ let th_warmup = 4
 source benches/lib/threshold.ngs
 let bench = th_result + 0
 
+* after 2 us of clocking, as the drift bench takes it
+let th_center = centers + 0
+let th_warmup = 20
+source benches/lib/threshold.ngs
+let settled = th_result + 0
+
 * after 10 us of clocking
 let th_center = centers + 0
 let th_warmup = 100
@@ -54,6 +61,8 @@ let early_a = 500 * (early[0] + early[1])
 let early_b = 500 * (early[2] + early[3])
 let bench_a = 500 * (bench[0] + bench[1])
 let bench_b = 500 * (bench[2] + bench[3])
+let settled_a = 500 * (settled[0] + settled[1])
+let settled_b = 500 * (settled[2] + settled[3])
 let late_a = 500 * (late[0] + late[1])
 let late_b = 500 * (late[2] + late[3])
 let change_early = max(abs(late_a - early_a), abs(late_b - early_b))
@@ -65,6 +74,10 @@ echo "bench_b_mv = $&bench_b"
 echo "late_a_mv = $&late_a"
 echo "late_b_mv = $&late_b"
 echo "warmup_change_early_mv = $&change_early"
+let change_settled = max(abs(late_a - settled_a), abs(late_b - settled_b))
+echo "settled_a_mv = $&settled_a"
+echo "settled_b_mv = $&settled_b"
 echo "warmup_change_bench_mv = $&change_bench"
+echo "warmup_change_settled_mv = $&change_settled"
 .endc
 .end
