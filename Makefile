@@ -57,6 +57,10 @@ review: all
 	signoff sim review/pastrit_review.toml duty --corner tt
 	signoff sim review/pastrit_review.toml previous_symbol --corner ss_cold
 	signoff sim review/pastrit_review.toml supply_step_tied --corner tt
+	signoff sim review/pastrit_review.toml edge_waveform --corner tt
+	signoff sim review/pastrit_review.toml edge_waveform --corner ss_cold
+	signoff sim review/pastrit_review.toml warmup --corner tt
+	signoff sim review/pastrit_review.toml warmup --corner ss_cold
 
 # trimmed drift over mismatch, at the four extremes of temperature and supply
 drift-mismatch: all
