@@ -8,7 +8,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 RTL := rtl/trit_encoder.sv
 
-.PHONY: all netlist rtl test logic-reset signoff ci review drift-mismatch clean
+.PHONY: all netlist rtl test logic-reset signoff signoff-comparator signoff-pastrit ci review drift-mismatch clean
 
 all: netlist rtl
 
@@ -43,9 +43,12 @@ logic-reset: build/rtl/trit_encoder_reset_tb.vvp
 test: all build/rtl/trit_encoder_tb.vvp
 	$(PYTHON) -m pytest -q tests
 
+# both configurations at once, so the short one runs beside the long one
 signoff: all
-	signoff run signoff/comparator.toml
-	signoff run signoff/pastrit.toml
+	$(MAKE) -j2 signoff-comparator signoff-pastrit
+
+signoff-comparator signoff-pastrit: signoff-%:
+	signoff run signoff/$*.toml
 
 # the README's test command
 ci: test signoff

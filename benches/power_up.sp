@@ -1,6 +1,9 @@
 * power_up: whole front end powered up with the clock running
 
-.option rshunt=1e12
+* at ff_hot an operating point with every source at zero left the first time
+* step unsolvable, so the run starts from all nodes at ground (uic), and xmu
+* damps the trapezoidal ringing of the long ramp steps
+.option rshunt=1e12 xmu=0.4
 
 .func bit(code, k) {floor(code/2**k) - 2*floor(code/2**(k+1))}
 .param codea=144 codeb=97
@@ -83,7 +86,7 @@ xslice_reference unit_reference vbt_reference 0 0 sky130_fd_pr__nfet_01v8 l=7.9 
 
 .control
 save v(invalid) i(vprobe_fe) i(vprobe_reference)
-tran 2n 5u 0 10n
+tran 2n 5u 0 10n uic
 let trim = -i(vprobe_fe)
 let trim_reference = -i(vprobe_reference)
 wrdata power_up.txt trim trim_reference v(invalid)

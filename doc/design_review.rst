@@ -224,3 +224,112 @@ front end as it was, and they have not been repeated since.
        codes 144 and 97 on the ramping supply) registers no valid trit in
        its 5 us at any corner, so no trit reads valid before the slice
        current has settled. It stops before READY rises.
+   * - R12
+     - The comparator decides 2.5 to 3.5 ns after the CLKC edge, inside the
+       tail node's 200 mV charge-sharing dip and the comparators' kick on
+       the buses, both of which follow VDD and the input common mode.
+     - serious
+     - The tail runs continuously through the pair, and the drain precharge
+       devices carry it in reset, so no tail switch or replica remains. The
+       tail current is 4.7 times lower (2.13 uA at tt), matched 2 um by
+       2 um MIM capacitors load the drains, and the latch devices are LVT.
+     - common_mode_shift, trimmed_drift and supply_step_shift at the three
+       corners; ``make review`` edge_waveform at tt and ss_cold and
+       decision_time at ss_cold.
+     - Met for common_mode_shift (1.59 mV at tt, 2.48 mV at ss_cold, 1.59 mV
+       at ff_hot) and trimmed_drift (3.75 mV at worst); supply_step_shift
+       is met at tt (1.88 mV) and missed at ss_cold (6.38 mV), a shift that
+       does not depend on where the step lands (whole run, schematic). At the
+       100th edge the tail node moves 2.4 mV (tt) and 3.3 mV (ss_cold) in
+       the first 1.5 ns, and decisions come 12 to 18 ns after the edge
+       (edge_waveform). Decision time with 5 mV of overdrive at ss_cold is
+       16.96 ns at worst (decision_time).
+   * - R14
+     - Thresholds are taken within 0.5 us of the operating point, before the
+       bias nodes have settled under the clock.
+     - serious
+     - Thresholds come from one transient with a staircase of line levels
+       after four periods at the centre. The drift bench clocks for 2 us
+       before its thresholds.
+     - ``make review`` warmup at tt and ss_cold.
+     - Met at tt: the thresholds at 0.5 us, in the benches' staircase and
+       after 10 us agree within 0.07 mV. Missed at ss_cold: comparator B
+       reads -14.50 mV at 0.5 us and -15.00 mV from 2 us on, against
+       0.2 mV. The run was made on the first comparator, before the
+       comparator and bias revision, and has not been repeated.
+   * - R15
+     - The slice current flows through the drain precharge devices in reset,
+       so the drains start 5.7 mV apart at code 144.
+     - moderate
+     - Slice and tail currents five times lower and wider precharge devices.
+       The net current through the precharge devices vanishes at the
+       comparator's threshold.
+     - trimmed_drift; ``make review`` edge_waveform, drain difference ahead
+       of the edge.
+     - Met: the comparator at its threshold starts with its drains 0.08 mV
+       (tt) and 0.22 mV (ss_cold) apart (edge_waveform, schematic).
+   * - R16
+     - Power is twice the plan's budget, 44.9 uW at tt.
+     - serious against the budget
+     - R12's cut of tail and slice currents.
+     - power row and the energy figure.
+     - Met: 35.0 uW at tt (whole run, schematic). The energy figure, a
+       stretch row, is 2.46 to 6.54 pJ against 2 pJ.
+   * - R18, R24
+     - CI takes 309 CPU minutes and 65 minutes on 8 cores, over the 2-hour
+       limit on 2 cores.
+     - moderate
+     - Start-up ramps on trim_bias with its loads, a separate short clocked
+       power-up, one transient per threshold, offset samples without the
+       encoder and trim path.
+     - the README's run-time table.
+     - Missed. The start-up bench now takes about 10 s a corner and its
+       fault reruns only that, but the last whole run took about 71 minutes
+       on 8 cores, about 400 CPU minutes by the lengths of its runs, and the
+       common_mode and supply_step benches took about 30 CPU minutes a run,
+       because the revised comparator's slower integration costs more time
+       points in every period. Listed as pending.
+   * - R19
+     - The schematics are written by scripts, not drawn.
+     - moderate
+     - Drawn xschem schematics with the kit's standard cells in the phase
+       generator.
+     - reading the schematics; every bench on the drawn cells.
+     - Open. Four cells are still written by the generators in xschem/gen.
+   * - R21
+     - Slice nodes that do not refill in reset make the injection follow
+       temperature.
+     - serious
+     - Units of W 0.42 and L 7.9 with a unit current of 5.5 nA at tt.
+     - trimmed_drift; a slice refill run at ff_hot.
+     - Met: the refill time constant is about 3.4 ns at ff_hot, code 255,
+       against 4.9 ns (a 400 ns run of the comparator, schematic).
+   * - R22
+     - A tail steered away in reset leaves the pair's source floating at a
+       level that follows the shift.
+     - serious
+     - The continuous tail of R12.
+     - common_mode_shift at the +-28.5 mV trim.
+     - Met: 2.48 mV at the +-28.5 mV trim at ss_cold, 1.59 mV at tt and
+       ff_hot (whole run, schematic).
+   * - R23
+     - The flat quantity was misstated.
+     - moderate
+     - dI flat, dI/Itail falling as 1/T.
+     - ``make review`` trim_curve at -40, 27 and 125 C.
+     - Missed: against 27 C the injected part is 1.08 to 1.10 at -40 C and
+       0.90 to 0.92 at 125 C at codes 64 and 192, and 1.13 to 1.15 and 0.88
+       to 0.90 at codes 0 and 255 (trim_curve, tt, schematic, after the bias
+       change and before the comparator change). The bias's own share is
+       flat within 4 %, so the rest comes from the integration.
+   * - R26
+     - The latch's state loads the comparator outputs.
+     - moderate
+     - Two identical inverters on each comparator output ahead of the NAND
+       latch and the DEC gate.
+     - ``make review`` previous_symbol at ss_cold.
+     - Met for comparator A: 0.078 mV against 0.2 mV (previous_symbol,
+       ss_cold, schematic, on the deck before its held slot was mended).
+       That deck searched comparator B's held slot over its whole span, so
+       B's 0.098 mV from the same run does not count, and the mended deck
+       has not been run on the revised comparator.

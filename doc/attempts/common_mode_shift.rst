@@ -38,3 +38,29 @@ edge burst that makes the trimmed drift follow the supply.
 
 Next: cut the kick at its source, the tail node's charge sharing at the clock
 edge, and repeat at all three corners.
+
+Attempt 2
+---------
+
+Design: the comparator with a continuous tail (no tail switch or replica),
+a tail 4.7 times lower, matched 2 um by 2 um MIM drain capacitors and LVT
+latch devices, the latch inputs buffered by two inverters each, and the
+unit slice current scaled with the tail.
+
+Run: the whole ``signoff run signoff/pastrit.toml`` of the README (schematic).
+The bench now finds each threshold in one transient to 0.09 mV over
++-12 mV, where the first bench's +-6 mV span had cut the movement off.
+
+=========================== ====== ======= ======
+Figure                      tt     ss_cold ff_hot
+=========================== ====== ======= ======
+movement at +-15 mV trim    0.94   1.31    1.36
+movement at +-28.5 mV trim  1.59   2.48    1.59
+alpha_p - alpha_n (%)       0.10   -0.07   -0.25
+=========================== ====== ======= ======
+
+The row is met on the schematic at every corner, with 0.5 mV of margin at
+ss_cold. The movement still grows with the trim word, about 9 % of the
+injection at ss_cold. Its cause was not isolated; the body effect on the
+pair's slope factor as its source follows the common mode is one candidate.
+The row asks for the extracted comparators, which are not drawn yet.
