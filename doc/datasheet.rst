@@ -64,9 +64,12 @@ INVALID = (QA and QA_N) or (QB and QB_N) or not DEC_A or not DEC_B or not
 READY, and it forces both trit outputs low. Either comparator may hold the
 positive threshold.
 
-READY comes from the trim bias. It rises about 1.5 us after the core current
+READY comes from the trim bias. It rises about 4 us after the core current
 is present and both the slice gate bias VBT and the cascode bias VBC carry at
 least 0.85 of their final currents, and it falls at once when either is lost.
+Nothing in the ready path senses the supply, so during a slow supply ramp
+(100 us) READY rises at 0.8 to 1.3 V, before the bias currents have reached
+their final values; this is an open item.
 DEC alone cannot flag a front end below its supply range, because the latches
 and DEC read decided at supplies where the sampling networks do not yet work.
 

@@ -286,9 +286,8 @@ front end as it was, and they have not been repeated since.
      - Missed. The start-up bench now takes about 10 s a corner and its
        fault reruns only that, but the last whole run took about 71 minutes
        on 8 cores, about 400 CPU minutes by the lengths of its runs, and the
-       common_mode and supply_step benches took about 30 CPU minutes a run,
-       because the revised comparator's slower integration costs more time
-       points in every period. Listed as pending.
+       common_mode and supply_step benches took about 30 minutes a run.
+       Listed as pending.
    * - R19
      - The schematics are written by scripts, not drawn.
      - moderate

@@ -47,3 +47,25 @@ tail bias is not the cause. That change was not kept.
 Next: hold the tail source's drain at the tail level through reset without a
 static current, or take the trim gain from a ratio that the burst cannot
 change, and repeat the drift bench at all three corners.
+
+Attempt 2
+---------
+
+Design: the comparator with a continuous tail (no tail switch or replica),
+a tail 4.7 times lower, matched drain capacitors, LVT latch devices and
+buffered latch inputs, with the unit slice current scaled with the tail.
+
+Run: the whole ``signoff run signoff/pastrit.toml`` at commit adf7422
+(schematic). The drift bench now clocks for 2 us before its thresholds.
+
+=============== ====== ======= ======
+Figure          tt     ss_cold ff_hot
+=============== ====== ======= ======
+error (mV)      3.38   3.13    3.75
+=============== ====== ======= ======
+
+The row is met at every corner. The worst error is at -40 C and 1.62 V in
+each corner. The injected part still moves with temperature (about 18 mV at
+-40 C against 13 mV at 125 C for a 15 mV target at tt), which the 3 %
+flatness of the plan does not yet reach, but both comparators move
+together and the error stays under half the limit.

@@ -24,45 +24,50 @@ to 125 C. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-Figures from the last whole run, a clean clone of commit fc653f4 running
-`.ci/run` (`signoff run signoff/pastrit.toml`, signoff 1.6c), on the schematic: every cell is
-transistors with estimated wire loads, and no layout is extracted yet. Each
-cell is the worst value over that corner's conditions (temperature and supply
-where the row sets them). Rows marked open are listed in `signoff/pending`.
+Figures from the last whole run, `signoff run` on `signoff/pastrit.toml` and
+`signoff/comparator.toml` (signoff 1.6c) in the work tree at commit adf7422,
+on the schematic: every cell is transistors with estimated wire loads, and no
+layout is drawn or extracted yet. Commit d6425a8 changed only the power-up
+bench after that run, which had failed to converge at its first time step at
+ff_hot. Each cell is the worst value over that corner's conditions
+(temperature and supply where the row sets them). Rows marked open are listed
+in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | decode_typical, trit errors | at most 0 | 0 | | | met |
 | decode, trit errors | at most 0 | 0 | 0 | 0 | met |
 | decode_symbols | at least 100 | 100 | 100 | 100 | met |
-| common_mode_shift (mV) | at most 3 | 6.56 | 7.99 | 6.33 | open |
-| supply_step_shift (mV) | at most 3 | 0.47 | 7.52 | 0.52 | open |
-| offset_sigma_a, 30 samples (mV) | at most 8 | 4.44 | | | met |
-| offset_sigma_b, 30 samples (mV) | at most 8 | 4.61 | | | met |
-| trim_reach_positive (mV) | at least 50 | 89.7 | 175 | 75.6 | met |
-| trim_reach_negative (mV) | at least 50 | 80.5 | 167 | 68.2 | met |
-| trimmed_drift (mV) | at most 8 | 10.7 | 15.7 | 8.59 | open |
-| input_noise, .noise estimate (mV) | at most 1.5 | 1.24 | 1.12 | 1.36 | met |
-| power (uW) | at most 50 | 44.9 | | | met |
-| energy_per_trit, stretch (pJ) | at most 2 | 4.49 | 3.44 | 6.35 | missed, gates nothing |
-| bias_startup (us) | at most 10 | 2.70 | 3.21 | 2.15 | met |
+| common_mode_shift (mV) | at most 3 | 1.59 | 2.48 | 1.59 | met on the schematic, layout not drawn |
+| supply_step_shift (mV) | at most 3 | 1.88 | 6.38 | 1.83 | open |
+| offset_sigma_a, 30 samples (mV) | at most 8 | 3.47 | | | met |
+| offset_sigma_b, 30 samples (mV) | at most 8 | 3.42 | | | met |
+| trim_reach_positive (mV) | at least 50 | 68.3 | 77.1 | 62.1 | met |
+| trim_reach_negative (mV) | at least 50 | 68.0 | 77.1 | 61.8 | met |
+| trimmed_drift (mV) | at most 8 | 3.38 | 3.13 | 3.75 | met |
+| input_noise, .noise estimate (mV) | at most 1.5 | 1.29 | 1.24 | 1.34 | met |
+| power (uW) | at most 50 | 35.0 | | | met |
+| energy_per_trit, stretch (pJ) | at most 2 | 3.50 | 2.46 | 6.54 | missed, gates nothing |
+| bias_startup (us) | at most 10 | 2.60 | 3.07 | 2.01 | met |
 | bias_loop_stability (deg) | at least 45 | 82.1 | 83.7 | 79.3 | met |
 | logic_reset, unknown outputs | at most 0 | 0 | | | met |
+| power_up_early_trits (own row) | at most 0 | 0 | 0 | | met at tt and ss_cold; ff_hot did not converge in that run |
+| ready_after_settling (own row) | at most 0 | 1 | 1 | 1 | open |
+| comparator_decisions (comparator.toml) | at most 0 | 0 | 0 | 0 | met on the schematic, layout not drawn |
 | model_agreement, model_trit_error_rate | | | | | not built |
 | trim_logic, trim_logic_dies | | | | | not built |
 | flow_violations, flow_slack_slow, flow_slack_fast | | | | | not built |
 
-The trim words found by the pattern bench were 144 and 97 at tt, 138 and 112
-at ss_cold, and 148 and 93 at ff_hot (comparator A for +15 mV, comparator B
-for -15 mV). The bias_startup and bias_loop_stability figures come from `signoff sim` runs
-of the start-up and stability benches at each corner after the trim bias got
-its current-sensing start-up, its VBT and VBC start-up drive and READY; the
-other rows were not rerun for that change.
-The noise figure is an estimate from .noise: the comparator's input-referred
-density through the window of its integration time, plus the kT/C frozen
-across the sampling capacitors and the tracking noise on the buses. One of its
-operating points converged only through ngspice's transient fallback, which
-signoff notes.
+The trim words found by the pattern bench were 157 and 97 at tt, 155 and 99
+at ss_cold, and 158 and 96 at ff_hot (comparator A for +15 mV, comparator B
+for -15 mV). The planted start-up fault (the injector's gate drawn on the
+wrong start-up node) is caught by bias_startup at every corner. The noise
+figure is an estimate from .noise: the comparator's input-referred density
+through the window of its integration time, plus the kT/C frozen across the
+sampling capacitors and the tracking noise on the buses. One of its operating
+points converged only through ngspice's transient fallback, which signoff
+notes. The power_up bench ends before READY rises, so it shows that no trit
+reads valid during the ramp, not that trits decode afterwards.
 
 ## Use
 
