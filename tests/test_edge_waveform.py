@@ -1,27 +1,12 @@
-import re
-import subprocess
-
 import pytest
 
-from ngspice_toy import ROOT
+from ngspice_toy import ROOT, run_toy
 
 TOY = ROOT / "tests" / "cases" / "edge_toy.sp"
 
 
 def run_edge(folder, *edits):
-    deck = TOY.read_text().replace("@RUN@", "source review/edge_measure.ngs")
-    for old, new in edits:
-        assert old in deck
-        deck = deck.replace(old, new)
-    (folder / "toy.sp").write_text(deck)
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nsetcs sourcepath = ( $sourcepath '{ROOT}' )\n")
-    done = subprocess.run(["ngspice", "-b", "toy.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
-    figures = {}
-    for line in done.stdout.splitlines():
-        match = re.match(r"^(\w+) = (\S+)$", line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return done.returncode, figures, done.stdout + done.stderr
+    return run_toy(folder, "source review/edge_measure.ngs", *edits, toy=TOY)
 
 
 def test_known_waveform(tmp_path):
