@@ -80,7 +80,8 @@ Run the tests and the whole sign-off, as CI does:
     make ci
 
 `make ci` builds the netlists and the encoder from source, runs the Python and
-Icarus tests with pytest, and runs `signoff run signoff/pastrit.toml`. `.ci/run`
+Icarus tests with pytest, and runs `signoff run` on `signoff/comparator.toml`
+and `signoff/pastrit.toml` side by side. `.ci/run`
 installs the Python packages of `requirements.txt`, checks that the EDA tools
 are present, runs `make ci` and prints `signoff/pending`.
 
@@ -89,7 +90,11 @@ are present, runs `make ci` and prints `signoff/pending`.
 The project needs `signoff`, which judges what the project has built: it runs
 the benches at the typical, slow and fast corners, holds every figure to the
 specification's limits in `signoff/pastrit.limits.toml`, and plants the faults
-of `signoff/pastrit.toml`. Its last line is the verdict. Only SIGNOFF PASS is
+of `signoff/pastrit.toml`. `signoff/comparator.toml` (kind analog, with
+`signoff/comparator.limits.toml`) judges the comparator alone. Until its
+layout is drawn, its DRC, LVS and extraction are not applicable and its
+decide bench runs on the schematic. Each configuration's last line is its
+verdict. Only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`, a row each with its reason, and SIGNOFF FAIL fails CI.
 
