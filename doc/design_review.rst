@@ -10,11 +10,11 @@ severity, the fix, the test or run that covers it, and its result as run now.
 
 Results come from the schematic (every cell is transistors, with estimated
 wire loads), through ``signoff sim`` at the named corner or from the whole run
-of ``.ci/run`` that the README's results table names (a clean clone of commit
-fc653f4). Runs marked "make review" are design review runs outside CI,
-recorded here. All but supply_step_tied were made before the last change to
-the trim bias, which made its VBT branch stiffer and left the rest of the
-front end as it was, and they have not been repeated since.
+that the README's results table names (commit adf7422, "whole run" below).
+Runs marked "make review" are design review runs outside CI, recorded here.
+Review runs that were made before the comparator and trim bias revision
+(continuous tail, current-sensing start-up) say so, and have not been
+repeated since unless a figure names a later run.
 
 .. list-table::
    :header-rows: 1
@@ -74,20 +74,21 @@ front end as it was, and they have not been repeated since.
      - Top reset and mux gates are LVT devices on both sides.
      - common_mode row at every corner; the bench prints the bus-minus-top
        difference just ahead of the CLKC edge.
-     - Met at tt (0.053 mV) and ff_hot (0.009 mV), missed at ss_cold
-       (0.275 mV against 0.1 mV), in the whole run of the README. The LVT
-       gates pass the tops at every corner; the common_mode row itself is
-       missed for another cause (see its attempt).
+     - Met: the buses sit within 0.013 mV of the tops at tt, 0.011 mV at
+       ss_cold and 0.008 mV at ff_hot ahead of the edge (whole run), and the
+       common_mode row is met at every corner.
    * - R5
      - Reset gates sized for the bus alone leave 5 % of the previous symbol.
      - serious
      - Top reset gates sized for Cs plus the buses within the reset window.
      - ``make review``: previous_symbol at ss_cold, threshold after a -30 mV
        and after a +30 mV symbol.
-     - Missed: 2.69 mV for comparator A and 0.42 mV for comparator B, against
-       0.2 mV (ss_cold, schematic). The sampling network alone left 36 uV in
-       its own testbench with fixed bus loads, so the residue is in the
-       comparators' response to the previous decision. Not yet isolated.
+     - Met for comparator A after the comparator revision: 0.078 mV against
+       0.2 mV (ss_cold, schematic, previous_symbol on its deck before the
+       held slot was mended). The first circuit gave 2.69 mV. Comparator B
+       has no valid figure yet, because that deck searched B's held slot
+       instead of holding it, and the mended deck has not been run on the
+       revised comparator. See R26 for the cause that was removed.
    * - R6
      - INVALID misses a comparator that never decides.
      - serious
@@ -142,16 +143,17 @@ front end as it was, and they have not been repeated since.
      - Faults are aimed at short rows, and the measured time of a whole run is
        recorded.
      - README, measured times.
-     - Recorded in the README: 65.4 minutes for the whole of ``.ci/run`` on 8
-       cores, of which 21 minutes are the fault phase.
+     - Recorded in the README. The fault now reruns the 10 s start-up
+       bench, 8 minutes of the whole run's wall time including its own
+       build.
    * - R11
      - The common-mode budget had no margin.
      - moderate
      - alpha_p - alpha_n below 0.5 % through equal top-node parasitics.
      - common_mode row; the bench prints alpha on each side.
-     - Met: alpha_p - alpha_n is 0.08 % at tt, -0.16 % at ss_cold and
-       -0.27 % at ff_hot (whole run). The common_mode row is missed for
-       another cause.
+     - Met: alpha_p - alpha_n is 0.10 % at tt, -0.07 % at ss_cold and
+       -0.25 % at ff_hot, and common_mode_shift is met at every corner
+       (whole run).
    * - Bench case 1
      - At mid-code a symmetric circuit shows no shift, so the common-mode and
        supply-step benches can pass while a die trimmed 28.5 mV away moves.
@@ -159,11 +161,10 @@ front end as it was, and they have not been repeated since.
      - Both benches trim by successive approximation to +-15 mV and to
        +-28.5 mV, and print the larger movement.
      - common_mode and supply_step rows.
-     - Both benches run at both trims. Common mode moves 5.0 mV at the
-       +-15 mV trim and 6.6 mV at the +-28.5 mV trim at tt, so the row is
-       missed at every corner (7.99 mV at worst, ss_cold). The supply step
-       moves at most 0.47 mV at tt and 7.52 mV at ss_cold. Both rows are
-       open.
+     - Both benches run at both trims. At ss_cold common mode moves 1.31 mV
+       at the +-15 mV trim and 2.48 mV at the +-28.5 mV trim, and the supply
+       step 5.34 and 6.38 mV (whole run). The common-mode row is met at
+       every corner and the supply-step row is open at ss_cold.
    * - Bench case 2
      - A bias that never starts sits at a constant leakage, which is within
        5 % of its own final value, so the start-up bench passes it.
@@ -178,7 +179,7 @@ front end as it was, and they have not been repeated since.
        node. With the patch applied to a copy, the bias never reaches its
        level in any window at any corner, so bias_startup has no value and
        fails (``signoff sim`` at tt, ss_cold and ff_hot on the patched
-       netlist). The fault phase of ``signoff run`` has not been run.
+       netlist), and the fault phase of the whole run counted it as caught.
    * - R13
      - The start-up node is held by a MIM capacitor with no discharge path,
        so it keeps its charge through a 17 us power-down at ss_cold and the
