@@ -10,9 +10,12 @@ old probe width it read a quarter of the reference and fell outside the
 bias_startup reads 2.60 us at tt.
 
 The same change of the VBT diode's finger width (24 fingers of W 4.73)
-would have left the trim detector's sink at one old finger (W 1), so that
-the detector would ask for several times the slice current it measures. The
-sink is now one finger of the diode at L 3.4, set from the same constant.
+would have left the trim detector's sink at one old finger (W 1), which
+carries about a fifth of a new finger's current at the same gate voltage, so
+the detector would have read the trim current as short at its final level
+and held READY low. The sink is now one finger of the diode at L 3.4, set
+from the same constant. That case was found by reading the generator, not by
+a run.
 
 The figures come from the startup bench at tt and ss_cold (signoff sim), on
 the schematic.
