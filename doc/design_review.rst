@@ -285,9 +285,9 @@ repeated since unless a figure names a later run.
        encoder and trim path.
      - the README's run-time table.
      - Missed. The start-up bench now takes about 10 s a corner and its
-       fault reruns only that, but the last whole run took about 71 minutes
-       on 8 cores, about 400 CPU minutes by the lengths of its runs, and the
-       common_mode and supply_step benches took about 30 minutes a run.
+       fault reruns only that, but the clean-clone run of .ci/run took
+       66.5 minutes on 8 cores and 443 CPU minutes, and the common_mode,
+       supply_step and pattern runs took 14 to 34 minutes each.
        Listed as pending.
    * - R19
      - The schematics are written by scripts, not drawn.

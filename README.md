@@ -24,14 +24,13 @@ to 125 C. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-Figures from the last whole run, `signoff run` on `signoff/pastrit.toml` and
-`signoff/comparator.toml` (signoff 1.6c) in the work tree at commit adf7422,
-on the schematic: every cell is transistors with estimated wire loads, and no
-layout is drawn or extracted yet. Commit d6425a8 changed only the power-up
-bench after that run, which had failed to converge at its first time step at
-ff_hot. Each cell is the worst value over that corner's conditions
-(temperature and supply where the row sets them). Rows marked open are listed
-in `signoff/pending`.
+Figures from the last whole run, a clean clone of commit d6425a8 running
+`.ci/run` (`signoff run` on `signoff/pastrit.toml` and
+`signoff/comparator.toml`, signoff 1.6c), on the schematic: every cell is
+transistors with estimated wire loads, and no layout is drawn or extracted
+yet. Each cell is the worst value over that corner's conditions (temperature
+and supply where the row sets them). Rows marked open are listed in
+`signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -51,7 +50,7 @@ in `signoff/pending`.
 | bias_startup (us) | at most 10 | 2.60 | 3.07 | 2.01 | met |
 | bias_loop_stability (deg) | at least 45 | 82.1 | 83.7 | 79.3 | met |
 | logic_reset, unknown outputs | at most 0 | 0 | | | met |
-| power_up_early_trits (own row) | at most 0 | 0 | 0 | | met at tt and ss_cold; ff_hot did not converge in that run |
+| power_up_early_trits (own row) | at most 0 | 0 | 0 | 0 | met |
 | ready_after_settling (own row) | at most 0 | 1 | 1 | 1 | open |
 | comparator_decisions (comparator.toml) | at most 0 | 0 | 0 | 0 | met on the schematic, layout not drawn |
 | model_agreement, model_trit_error_rate | | | | | not built |
@@ -108,36 +107,34 @@ scipy) and the cocotb bench of the trim search are not built yet.
 
 ## Run times
 
-Measured in the whole run above, on 8 cores with `signoff run` scheduling the
-runs in parallel. A run is one corner, one temperature and supply point, or
-one mismatch sample.
+Measured in the clean-clone run above, on 8 cores with `signoff run`
+scheduling the runs in parallel and both configurations running side by
+side. A run is one corner, one temperature and supply point, or one mismatch
+sample. Run lengths are wall time from a run's first file to its last, with
+more runs than cores at the start, so they overstate each run's CPU time
+somewhat; the total CPU time is from `/usr/bin/time` around `.ci/run`.
 
-| Bench | Runs | Longest run (min) | All runs (CPU min) |
+| Bench | Runs | Longest run (min) | All runs (min) |
 |---|---|---|---|
-| pattern | 3 | 5.9 | 17.6 |
-| offset | 30 | 2.1 | 49.9 |
-| trim_range | 3 | 5.0 | 14.4 |
-| drift | 12 | 4.1 | 43.9 |
-| noise | 9 | 0.1 | 0.7 |
-| power | 3 | 1.0 | 2.9 |
-| common_mode | 3 | 12.3 | 36.9 |
-| supply_step | 3 | 15.9 | 45.6 |
-| startup | 3 | 0.2 | 0.5 |
-| power_up | 3 | 4.6 | 13.5 |
-| stability | 3 | 0.05 | 0.1 |
+| pattern | 3 | 14.3 | 42.1 |
+| offset | 30 | 3.3 | 78.0 |
+| trim_range | 3 | 6.7 | 19.6 |
+| drift | 12 | 8.4 | 96.2 |
+| noise | 9 | 0.3 | 2.1 |
+| power | 3 | 2.3 | 6.7 |
+| common_mode | 3 | 27.9 | 82.0 |
+| supply_step | 3 | 34.2 | 98.8 |
+| startup | 3 | 0.1 | 0.3 |
+| power_up | 3 | 4.5 | 12.9 |
+| stability | 3 | 0.0 | 0.1 |
 | logic_reset | 1 | 0.0 | 0.0 |
+| startup, planted fault | 5 | 8.1 | 8.3 |
+| decide (comparator.toml) | 3 | 6.3 | 18.5 |
 
-The whole of `.ci/run` took 65.4 minutes of wall time (309 CPU minutes):
-about 1 minute of build and pytest, 44 minutes for the benches, and 21 minutes
-for the planted fault, which reruns the start-up bench at every corner. A
-machine with 2 cores would take about three times as long.
-
-The startup, power_up and stability rows were measured later with `signoff
-sim`, one corner at a time, after the start-up bench was split. The supply
-ramps now run on trim_bias with both comparators as its load (about 10 s a
-corner), and the clocked power-up of the whole front end is its own bench,
-because a powered-down front end in the same transient still cost its
-matrix at every step and pushed the run past 10 minutes. The planted fault now reruns the 10 s start-up bench.
+The whole of `.ci/run` took 66.5 minutes of wall time and 443 CPU minutes,
+over the 200 CPU minutes planned, and the common_mode, supply_step and
+pattern runs are over the 10-minute cap. A machine with 2 cores would not
+finish within 2 hours. The budget is an open item in `signoff/pending`.
 
 ## Layout of the repository
 
