@@ -6,8 +6,6 @@ vdd vdd 0 {vdd}
 .include benches/lib/slot_lines.spice
 
 .control
-let move_15 = 0
-let move_28 = 0
 let shift = 0
 let bus_p = vector(2)
 let bus_n = vector(2)
@@ -18,18 +16,12 @@ let alpha_difference = 0
 let cm_index = 0
 let cm_shift = 0
 
-* trimmed to +-15 mV, then to the +-28.5 mV that a die 3 sigma off target needs
-let cm_target_a = 0.015
-let cm_target_b = -0.015
-source benches/lib/common_mode.ngs
-let move_15 = cm_move
+* trimmed to the +-28.5 mV that a die 3 sigma off target needs; the shift grows
+* with the injected current, and a +-15 mV trim moved less at every corner
 let cm_target_a = 0.0285
 let cm_target_b = -0.0285
 source benches/lib/common_mode.ngs
-let move_28 = cm_move
-let shift = max(move_15, move_28)
-echo "shift_15_mv = $&move_15"
-echo "shift_28_mv = $&move_28"
+let shift = cm_move
 echo "shift_mv = $&shift"
 
 * sampling gain of each side and bus settling, from the shift alone

@@ -10,20 +10,14 @@ vdd vdd 0 pulse({vdd} {vdd+step} {50n+land-0.5n} 1n 1n {back-land-1n} 100n)
 .include benches/lib/slot_lines.spice
 
 .control
-let move_15 = 0
-let move_28 = 0
 let shift = 0
-let ss_target_a = 0.015
-let ss_target_b = -0.015
-source benches/lib/supply_step.ngs
-let move_15 = ss_move
+
+* trimmed to the +-28.5 mV that a die 3 sigma off target needs; the shift grows
+* with the injected current, and a +-15 mV trim moved less at every corner
 let ss_target_a = 0.0285
 let ss_target_b = -0.0285
 source benches/lib/supply_step.ngs
-let move_28 = ss_move
-let shift = max(move_15, move_28)
-echo "shift_15_mv = $&move_15"
-echo "shift_28_mv = $&move_28"
+let shift = ss_move
 echo "shift_mv = $&shift"
 .endc
 .end

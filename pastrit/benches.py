@@ -136,8 +136,8 @@ let th_center[0] = {TARGET}
 let th_center[1] = {TARGET}
 let th_center[2] = {-TARGET}
 let th_center[3] = {-TARGET}
-let th_span = 0.032
-let th_steps = 9
+let th_span = 0.024
+let th_steps = 7
 let th_warmup = {SETTLED_PERIODS}
 source benches/lib/threshold.ngs
 echo "threshold_a = $&th_result0"
