@@ -18,5 +18,7 @@ paid once a code, with the coarse staircase in 8 mV steps and the fine one
 over 12 mV. At tt this gives the same three thresholds as the separate runs
 (-56.375, 0.375 and 56.375 mV) in 108 s of CPU time.
 
-The figures come from the decide bench of signoff/comparator.toml at
-ss_cold and ff_hot (signoff sim), on the schematic of the first comparator.
+The flips come from the decide bench of signoff/comparator.toml at ss_cold
+and ff_hot (signoff sim), on the schematic of the first comparator, and the
+figures at tt from the same bench on the schematic of the revised
+comparator.
