@@ -158,13 +158,15 @@ repeated since unless a figure names a later run.
      - At mid-code a symmetric circuit shows no shift, so the common-mode and
        supply-step benches can pass while a die trimmed 28.5 mV away moves.
      - serious
-     - Both benches trim by successive approximation to +-15 mV and to
-       +-28.5 mV, and print the larger movement.
+     - Both benches trim by successive approximation to +-28.5 mV, the
+       trim of a die 3 sigma off target.
      - common_mode and supply_step rows.
-     - Both benches run at both trims. At ss_cold common mode moves 1.31 mV
-       at the +-15 mV trim and 2.48 mV at the +-28.5 mV trim, and the supply
-       step 5.34 and 6.38 mV (whole run). The common-mode row is met at
-       every corner and the supply-step row is open at ss_cold.
+     - In the whole run of commit d6425a8 both benches ran at +-15 mV and at
+       +-28.5 mV, and the +-28.5 mV trim moved more in all six runs (at
+       ss_cold common mode 1.31 and 2.48 mV, the supply step 5.34 and
+       6.38 mV), so the benches now run at +-28.5 mV alone to stay within
+       the run-time budget. The common-mode row is met at every corner and
+       the supply-step row is open at ss_cold.
    * - Bench case 2
      - A bias that never starts sits at a constant leakage, which is within
        5 % of its own final value, so the start-up bench passes it.
