@@ -2,9 +2,13 @@ from sheet import NFET, NFET_LVT, PFET, Sheet, target
 
 R1_L = 360
 R2_L = 1650
+R4_L = 2340
 
 # start-up pull-up, devices in series
 PULL_UP_STAGES = 4
+
+# supply detector's hold string, devices in series
+HOLD_STAGES = 4
 
 # fingers of the vbt diode m13; the trim detector's sink must follow it
 # width of one of the 24 fingers of the vbt diode
@@ -98,15 +102,41 @@ def trim_bias(path):
     s.mos(NFET, "TD", "SU", "VSS", "VSS", 0.42, 0.15, 1, "clears the delay while the core is off", "M61")
     s.mos(NFET, "TD", "TRIM", "VSS", "VSS", 0.42, 0.15, 1, "clears it while the trim current is short", "M62")
     s.mos(NFET, "TD", "CASC", "VSS", "VSS", 0.42, 0.15, 1, "clears it while vbc is short", "M63")
-    s.mim("TD", "VSS", 12, 12, "about 4 us from the last clear to ready, past the start-up overshoot", "C4")
+    s.mim("TD", "VSS", 11, 11, "4 to 6 us from the last clear to ready, past the start-up overshoot", "C4")
     inverter(s, "TDN", "TD", "ready buffer", ["M64", "M65"])
 
-    # su also gates the output, because the delay capacitor can keep a junction drop
-    # through a short power-down and su rises with the supply before the clear takes hold
-    s.mos(PFET, "RP", "SU", "VDD", "VDD", 0.42, 0.15, 1, "ready only while su is low", "M66")
-    s.mos(PFET, "READY", "TDN", "RP", "VDD", 0.42, 0.15, 1, None, "M67")
+    # supply detector
+    # sok rises once the branch carries i_n, half its sink, which needs vdd above a vgs
+    # plus i_n r4; i_n r4 is ptat and free of the resistor corner, so it offsets the fall
+    # of the vgs with temperature and the trip stays near 1.5 v at every corner
+    s.mos(PFET, "SREF", "VP", "VDD", "VDD", 2, 4, 1, "quarter i_n for the detector sinks", "M70")
+    s.mos(NFET, "SREF", "SREF", "VSS", "VSS", 1, 4, 1, "detector sink diode", "M71")
+    s.mos(PFET, "SA", "SA", "VDD", "VDD", 4, 4, 4, "vgs of the trip point", "M72")
+    s.resistor("SA", "SB", "VSS", R4_L, "ir of the trip point, same type as r1", "R4")
+    s.mos(NFET, "SB", "SREF", "VSS", "VSS", 8, 4, 8, "two i_n", "M73")
+    s.mos(PFET, "SOK", "SA", "VDD", "VDD", 1, 4, 1, "a quarter of the branch", "M74")
+    s.mos(NFET, "SOK", "SREF", "VSS", "VSS", 1, 4, 1, "against a quarter i_n", "M75")
+
+    # the bias sinks carry nothing while the core is off, so a current that needs no
+    # bias holds sok low then; it is a fiftieth of a weak string and moves the trip little
+    string = ["VDD"] + [f"SS{k}" for k in range(1, HOLD_STAGES)] + ["SH"]
+    for k in range(HOLD_STAGES):
+        s.mos(PFET, string[k + 1], "VSS", string[k], "VDD", 0.42, 20, 1,
+              "weak string, no bias" if k == 0 else None, f"M{76 + k}")
+    s.mos(NFET, "SH", "SH", "VSS", "VSS", 4, 1, 4, None, "M80")
+    # at l 20 this device left the start-up bench without an operating point at ss_cold
+    s.mos(NFET, "SOK", "SH", "VSS", "VSS", 0.42, 16, 1, "holds sok low without bias", "M81")
+    inverter(s, "SLOW", "SOK", "supply below the trip point", ["M82", "M83"])
+    s.mos(NFET, "TD", "SLOW", "VSS", "VSS", 0.42, 0.15, 1, "clears the delay while the supply is low", "M84")
+
+    # su and slow also gate the output, because the delay capacitor can keep a junction
+    # drop through a short power-down and su rises with the supply before the clear takes hold
+    s.mos(PFET, "RP", "SU", "VDD", "VDD", 0.42, 0.15, 1, "ready only while su and slow are low", "M66")
+    s.mos(PFET, "RQ", "SLOW", "RP", "VDD", 0.42, 0.15, 1, None, "M85")
+    s.mos(PFET, "READY", "TDN", "RQ", "VDD", 0.42, 0.15, 1, None, "M67")
     s.mos(NFET, "READY", "TDN", "VSS", "VSS", 0.42, 0.15, 1, None, "M68")
     s.mos(NFET, "READY", "SU", "VSS", "VSS", 0.42, 0.15, 1, None, "M69")
+    s.mos(NFET, "READY", "SLOW", "VSS", "VSS", 0.42, 0.15, 1, None, "M86")
 
     # wire loads
     s.load("VBN", "5f", "C30")
