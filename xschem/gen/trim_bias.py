@@ -102,7 +102,7 @@ def trim_bias(path):
     s.mos(NFET, "TD", "SU", "VSS", "VSS", 0.42, 0.15, 1, "clears the delay while the core is off", "M61")
     s.mos(NFET, "TD", "TRIM", "VSS", "VSS", 0.42, 0.15, 1, "clears it while the trim current is short", "M62")
     s.mos(NFET, "TD", "CASC", "VSS", "VSS", 0.42, 0.15, 1, "clears it while vbc is short", "M63")
-    s.mim("TD", "VSS", 11, 11, "4 to 6 us from the last clear to ready, past the start-up overshoot", "C4")
+    s.mim("TD", "VSS", 11, 11, "3 to 6 us from the last clear to ready, past the start-up overshoot", "C4")
     inverter(s, "TDN", "TD", "ready buffer", ["M64", "M65"])
 
     # supply detector
@@ -118,7 +118,7 @@ def trim_bias(path):
     s.mos(NFET, "SOK", "SREF", "VSS", "VSS", 1, 4, 1, "against a quarter i_n", "M75")
 
     # the bias sinks carry nothing while the core is off, so a current that needs no
-    # bias holds sok low then; it is a fiftieth of a weak string and moves the trip little
+    # bias holds sok low then; a fiftieth of a weak string raises the trip by under 20 mv
     string = ["VDD"] + [f"SS{k}" for k in range(1, HOLD_STAGES)] + ["SH"]
     for k in range(HOLD_STAGES):
         s.mos(PFET, string[k + 1], "VSS", string[k], "VDD", 0.42, 20, 1,
