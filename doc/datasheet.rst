@@ -64,12 +64,12 @@ INVALID = (QA and QA_N) or (QB and QB_N) or not DEC_A or not DEC_B or not
 READY, and it forces both trit outputs low. Either comparator may hold the
 positive threshold.
 
-READY comes from the trim bias. It rises about 4 us after the core current
-is present and both the slice gate bias VBT and the cascode bias VBC carry at
-least 0.85 of their final currents, and it falls at once when either is lost.
-Nothing in the ready path senses the supply, so during a slow supply ramp
-(100 us) READY rises at 0.8 to 1.3 V, before the bias currents have reached
-their final values; this is an open item.
+READY comes from the trim bias. It rises 3 to 6 us after the core current is
+present, both the slice gate bias VBT and the cascode bias VBC carry at least
+0.85 of their final currents, and the supply is above the trip point of the
+bias's supply detector (1.50 to 1.52 V over the corners). It falls at once
+when any of these is lost. During a slow supply ramp (100 us) READY rises at
+1.57 to 1.58 V at tt and ff_hot, and just after the ramp at ss_cold.
 DEC alone cannot flag a front end below its supply range, because the latches
 and DEC read decided at supplies where the sampling networks do not yet work.
 

@@ -192,7 +192,7 @@ repeated since unless a figure names a later run.
        rising supply.
      - startup row: ramps of 1 us, 1 us after a 3 us power-down, and 100 us,
        on trim_bias with both comparators as its load.
-     - Met: 2.70 us at tt, 3.21 us at ss_cold, 2.15 us at ff_hot
+     - Met: 2.63 us at tt, 3.08 us at ss_cold, 2.10 us at ff_hot
        (``signoff sim``, schematic). The restart after the power-down takes
        no longer than the first start.
    * - R17, R25
@@ -212,15 +212,18 @@ repeated since unless a figure names a later run.
      - serious
      - VBT and VBC each get a start-up drive, a PMOS that a current detector
        turns on while its branch carries less than 0.85 of its share.
-       READY rises about 4 us after the core current is present and both
-       detectors are satisfied, and the encoder holds INVALID while READY is
-       low.
+       READY rises 3 to 6 us after the core current is present, both
+       detectors are satisfied and a supply detector in the bias reads the
+       supply above its trip point (1.50 to 1.52 V), and the encoder holds
+       INVALID while READY is low.
      - startup row on the slice current behind a cascode on VBC, and its
        ready_before_settled count; power_up bench, trits registered valid
        before the slice current settles.
      - bias_startup is met (above). READY rises after the currents have
-       settled after both 1 us ramps at every corner, but during the 100 us
-       ramp it rises at 0.8 to 1.3 V before they have (listed as pending).
+       settled after every ramp at every corner (ready_before_settled 0 at
+       tt, ss_cold and ff_hot, ``signoff sim``, schematic). On the 100 us
+       ramp it rises at 1.58 V at tt, 1.57 V at ff_hot and 0.15 us after the
+       ramp at ss_cold, and after the 1 us ramp within 8.2 us.
        The power_up bench (2 us ramp, clock from the start, no reset pulse,
        codes 144 and 97 on the ramping supply) registers no valid trit in
        its 5 us at any corner, so no trit reads valid before the slice
@@ -333,3 +336,55 @@ repeated since unless a figure names a later run.
        That deck searched comparator B's held slot over its whole span, so
        B's 0.098 mV from the same run does not count, and the mended deck
        has not been run on the revised comparator.
+
+Crossed corners of the trim bias
+--------------------------------
+
+The trim bias was run outside CI at four corners that cross supply, temperature
+and the resistor and capacitor corner against the process, with both
+comparators as its load: the startup and stability benches of
+``review/trim_bias_corners.toml`` (``signoff sim``, schematic, the supply
+detector in the ready path). Times are in microseconds, and the ready times are
+counted from the end of each ramp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - settle_us
+     - READY after the 1 us ramp
+     - READY after the 100 us ramp
+     - ready_before_settled
+     - phase margin (deg)
+   * - ss, 1.98 V, -40 C, R and C high
+     - 2.81
+     - 7.61
+     - -16.8
+     - 1
+     - 83.5
+   * - ff, 1.62 V, 125 C, R and C low
+     - 2.14
+     - 4.34
+     - -3.66
+     - 0
+     - 79.5
+   * - ss, 1.62 V, -40 C, R and C low
+     - 2.55
+     - 5.45
+     - -1.27
+     - 0
+     - 82.1
+   * - ff, 1.98 V, 125 C, R and C high
+     - 2.71
+     - 5.81
+     - -20.2
+     - 0
+     - 80.7
+
+bias_startup (10 us) and bias_loop_stability (45 degrees) hold at every
+crossed corner. At ss with 1.98 V and -40 C, READY rises on the 100 us ramp at
+1.65 V, 0.76 us before the tail and slice currents come within 5 % of their
+final values at 1.66 V. On the ramp the currents keep rising with the supply,
+so with a final supply of 1.98 V they settle above 1.62 V, and a supply
+detector whose trip point must stay below 1.62 V cannot wait for them. The
+ready_after_settling row is met at the three locked corners.
