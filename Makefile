@@ -64,6 +64,8 @@ review: all
 	signoff sim review/pastrit_review.toml edge_waveform --corner ss_cold
 	signoff sim review/pastrit_review.toml warmup --corner tt
 	signoff sim review/pastrit_review.toml warmup --corner ss_cold
+	signoff sim review/trim_bias_corners.toml startup stability \
+	  --corner ss_cold_high_supply,ff_hot_low_supply,ss_cold_rc_low,ff_hot_rc_high
 
 # trimmed drift over mismatch, at the four extremes of temperature and supply
 drift-mismatch: all
