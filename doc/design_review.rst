@@ -192,7 +192,7 @@ repeated since unless a figure names a later run.
        rising supply.
      - startup row: ramps of 1 us, 1 us after a 3 us power-down, and 100 us,
        on trim_bias with both comparators as its load.
-     - Met: 2.63 us at tt, 3.08 us at ss_cold, 2.10 us at ff_hot
+     - Met: 2.63 us at tt, 3.09 us at ss_cold, 2.11 us at ff_hot
        (``signoff sim``, schematic). The restart after the power-down takes
        no longer than the first start.
    * - R17, R25
@@ -222,7 +222,7 @@ repeated since unless a figure names a later run.
      - bias_startup is met (above). READY rises after the currents have
        settled after every ramp at every corner (ready_before_settled 0 at
        tt, ss_cold and ff_hot, ``signoff sim``, schematic). On the 100 us
-       ramp it rises at 1.58 V at tt, 1.57 V at ff_hot and 0.15 us after the
+       ramp it rises at 1.58 V at tt, 1.57 V at ff_hot and 0.14 us after the
        ramp at ss_cold, and after the 1 us ramp within 8.2 us.
        The power_up bench (2 us ramp, clock from the start, no reset pulse,
        codes 144 and 97 on the ramping supply) registers no valid trit in

@@ -23,7 +23,7 @@ so it offsets the fall of the Vgs with temperature. The trip is 1.50 V at tt,
 1.52 V at ss_cold and 1.51 V at ff_hot (DC sweep of trim_bias alone). Below it
 the detector clears the ready delay and holds READY low, and READY falls when
 the supply drops through it. The ready delay then adds 3 to 6 us, which puts
-READY at 1.57 to 1.58 V on the ramp at tt and ff_hot, and 0.15 us after the
+READY at 1.57 to 1.58 V on the ramp at tt and ff_hot, and 0.14 us after the
 ramp at ss_cold. A current that needs no bias holds the detector at "low" while
 the core is off (see the note on the detector's hold current).
 
@@ -36,10 +36,10 @@ leaves READY 1.3 us after the currents have settled at ff_hot.
 start-up bench                tt     ss_cold  ff_hot
 ============================  =====  =======  ======
 ready_before_settled          0      0        0
-settle_us                     2.63   3.08     2.10
-READY after the 1 us ramp     5.33   8.18     3.40
-READY after the power-down    5.26   8.13     3.37
-READY after the 100 us ramp   -12.1  0.15     -20.7
+settle_us                     2.63   3.09     2.11
+READY after the 1 us ramp     5.33   8.19     3.41
+READY after the power-down    5.27   8.13     3.47
+READY after the 100 us ramp   -12.1  0.14     -20.6
 ============================  =====  =======  ======
 
 Times are in microseconds from the end of each ramp. The figures come from the

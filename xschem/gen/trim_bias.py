@@ -7,9 +7,6 @@ R4_L = 2340
 # start-up pull-up, devices in series
 PULL_UP_STAGES = 4
 
-# supply detector's hold string, devices in series
-HOLD_STAGES = 4
-
 # fingers of the vbt diode m13; the trim detector's sink must follow it
 # width of one of the 24 fingers of the vbt diode
 VBT_FINGER_W = 4.73
@@ -118,25 +115,24 @@ def trim_bias(path):
     s.mos(NFET, "SOK", "SREF", "VSS", "VSS", 1, 4, 1, "against a quarter i_n", "M75")
 
     # the bias sinks carry nothing while the core is off, so a current that needs no
-    # bias holds sok low then; a fiftieth of a weak string raises the trip by under 20 mv
-    string = ["VDD"] + [f"SS{k}" for k in range(1, HOLD_STAGES)] + ["SH"]
-    for k in range(HOLD_STAGES):
-        s.mos(PFET, string[k + 1], "VSS", string[k], "VDD", 0.42, 20, 1,
-              "weak string, no bias" if k == 0 else None, f"M{76 + k}")
-    s.mos(NFET, "SH", "SH", "VSS", "VSS", 4, 1, 4, None, "M80")
+    # bias holds sok low then; 2 to 4 na from a weak pull-up raise the trip by under 20 mv
+    # the pull-up is one long device, because a stack of four left the
+    # power-up bench without a first time step at ff_hot
+    s.mos(PFET, "SH", "VSS", "VDD", "VDD", 0.42, 20, 1, "weak pull-up, no bias", "M76")
+    s.mos(NFET, "SH", "SH", "VSS", "VSS", 16, 1, 16, None, "M77")
     # at l 20 this device left the start-up bench without an operating point at ss_cold
-    s.mos(NFET, "SOK", "SH", "VSS", "VSS", 0.42, 16, 1, "holds sok low without bias", "M81")
-    inverter(s, "SLOW", "SOK", "supply below the trip point", ["M82", "M83"])
-    s.mos(NFET, "TD", "SLOW", "VSS", "VSS", 0.42, 0.15, 1, "clears the delay while the supply is low", "M84")
+    s.mos(NFET, "SOK", "SH", "VSS", "VSS", 0.42, 16, 1, "holds sok low without bias", "M78")
+    inverter(s, "SLOW", "SOK", "supply below the trip point", ["M79", "M80"])
+    s.mos(NFET, "TD", "SLOW", "VSS", "VSS", 0.42, 0.15, 1, "clears the delay while the supply is low", "M81")
 
     # su and slow also gate the output, because the delay capacitor can keep a junction
     # drop through a short power-down and su rises with the supply before the clear takes hold
     s.mos(PFET, "RP", "SU", "VDD", "VDD", 0.42, 0.15, 1, "ready only while su and slow are low", "M66")
-    s.mos(PFET, "RQ", "SLOW", "RP", "VDD", 0.42, 0.15, 1, None, "M85")
+    s.mos(PFET, "RQ", "SLOW", "RP", "VDD", 0.42, 0.15, 1, None, "M82")
     s.mos(PFET, "READY", "TDN", "RQ", "VDD", 0.42, 0.15, 1, None, "M67")
     s.mos(NFET, "READY", "TDN", "VSS", "VSS", 0.42, 0.15, 1, None, "M68")
     s.mos(NFET, "READY", "SU", "VSS", "VSS", 0.42, 0.15, 1, None, "M69")
-    s.mos(NFET, "READY", "SLOW", "VSS", "VSS", 0.42, 0.15, 1, None, "M86")
+    s.mos(NFET, "READY", "SLOW", "VSS", "VSS", 0.42, 0.15, 1, None, "M83")
 
     # wire loads
     s.load("VBN", "5f", "C30")
