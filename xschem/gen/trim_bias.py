@@ -115,13 +115,13 @@ def trim_bias(path):
     s.mos(NFET, "SOK", "SREF", "VSS", "VSS", 1, 4, 1, "against a quarter i_n", "M75")
 
     # the bias sinks carry nothing while the core is off, so a current that needs no
-    # bias holds sok low then; 2 to 4 na from a weak pull-up raise the trip by under 20 mv
+    # bias holds sok low then; 3 to 8 na from a weak pull-up raise the trip by 25 to 35 mv
     # the pull-up is one long device, because a stack of four left the
     # power-up bench without a first time step at ff_hot
     s.mos(PFET, "SH", "VSS", "VDD", "VDD", 0.42, 20, 1, "weak pull-up, no bias", "M76")
     s.mos(NFET, "SH", "SH", "VSS", "VSS", 16, 1, 16, None, "M77")
     # at l 20 this device left the start-up bench without an operating point at ss_cold
-    s.mos(NFET, "SOK", "SH", "VSS", "VSS", 0.42, 16, 1, "holds sok low without bias", "M78")
+    s.mos(NFET, "SOK", "SH", "VSS", "VSS", 0.42, 8, 1, "holds sok low without bias", "M78")
     inverter(s, "SLOW", "SOK", "supply below the trip point", ["M79", "M80"])
     s.mos(NFET, "TD", "SLOW", "VSS", "VSS", 0.42, 0.15, 1, "clears the delay while the supply is low", "M81")
 
