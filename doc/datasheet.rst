@@ -67,9 +67,9 @@ positive threshold.
 READY comes from the trim bias. It rises 3 to 6 us after the core current is
 present, both the slice gate bias VBT and the cascode bias VBC carry at least
 0.85 of their final currents, and the supply is above the trip point of the
-bias's supply detector (1.50 to 1.52 V over the corners). It falls at once
+bias's supply detector (1.51 to 1.53 V over the corners). It falls at once
 when any of these is lost. During a slow supply ramp (100 us) READY rises at
-1.57 to 1.58 V at tt and ff_hot, and just after the ramp at ss_cold.
+1.59 to 1.60 V at tt and ff_hot, and just after the ramp at ss_cold.
 DEC alone cannot flag a front end below its supply range, because the latches
 and DEC read decided at supplies where the sampling networks do not yet work.
 

@@ -214,7 +214,7 @@ repeated since unless a figure names a later run.
        turns on while its branch carries less than 0.85 of its share.
        READY rises 3 to 6 us after the core current is present, both
        detectors are satisfied and a supply detector in the bias reads the
-       supply above its trip point (1.50 to 1.52 V), and the encoder holds
+       supply above its trip point (1.51 to 1.53 V), and the encoder holds
        INVALID while READY is low.
      - startup row on the slice current behind a cascode on VBC, and its
        ready_before_settled count; power_up bench, trits registered valid
@@ -222,7 +222,7 @@ repeated since unless a figure names a later run.
      - bias_startup is met (above). READY rises after the currents have
        settled after every ramp at every corner (ready_before_settled 0 at
        tt, ss_cold and ff_hot, ``signoff sim``, schematic). On the 100 us
-       ramp it rises at 1.58 V at tt, 1.57 V at ff_hot and 0.14 us after the
+       ramp it rises at 1.60 V at tt, 1.59 V at ff_hot and 0.55 us after the
        ramp at ss_cold, and after the 1 us ramp within 8.2 us.
        The power_up bench (2 us ramp, clock from the start, no reset pulse,
        codes 144 and 97 on the ramping supply) registers no valid trit in
@@ -359,31 +359,31 @@ counted from the end of each ramp.
    * - ss, 1.98 V, -40 C, R and C high
      - 2.81
      - 7.61
-     - -16.8
+     - -16.5
      - 1
      - 83.5
    * - ff, 1.62 V, 125 C, R and C low
      - 2.14
-     - 4.34
-     - -3.66
+     - 4.54
+     - -2.55
      - 0
      - 79.5
    * - ss, 1.62 V, -40 C, R and C low
-     - 2.55
-     - 5.45
-     - -1.27
+     - 2.54
+     - 5.44
+     - -0.97
      - 0
      - 82.1
    * - ff, 1.98 V, 125 C, R and C high
-     - 2.71
-     - 5.81
-     - -20.2
+     - 2.70
+     - 5.98
+     - -18.9
      - 0
      - 80.7
 
 bias_startup (10 us) and bias_loop_stability (45 degrees) hold at every
 crossed corner. At ss with 1.98 V and -40 C, READY rises on the 100 us ramp at
-1.65 V, 0.76 us before the tail and slice currents come within 5 % of their
+1.65 V, 0.45 us before the tail and slice currents come within 5 % of their
 final values at 1.66 V. On the ramp the currents keep rising with the supply,
 so with a final supply of 1.98 V they settle above 1.62 V, and a supply
 detector whose trip point must stay below 1.62 V cannot wait for them. The

@@ -19,27 +19,27 @@ ready path. A PMOS diode (M72) and a resistor of the core's type (R4) feed a
 sink of twice the core current, and the detector reads the supply good once
 this branch carries the core current. The trip point is a Vgs plus the drop of
 the core current on R4, which is PTAT and independent of the resistor corner,
-so it offsets the fall of the Vgs with temperature. The trip is 1.50 V at tt,
-1.52 V at ss_cold and 1.51 V at ff_hot (DC sweep of trim_bias alone). Below it
+so it offsets the fall of the Vgs with temperature. The trip is 1.51 V at tt,
+1.52 V at ss_cold and 1.53 V at ff_hot (DC sweep of trim_bias alone). Below it
 the detector clears the ready delay and holds READY low, and READY falls when
-the supply drops through it. The ready delay then adds 3 to 6 us, which puts
-READY at 1.57 to 1.58 V on the ramp at tt and ff_hot, and 0.14 us after the
+the supply drops through it. The ready delay then adds 3 to 6.5 us, which puts
+READY at 1.59 to 1.60 V on the ramp at tt and ff_hot, and 0.55 us after the
 ramp at ss_cold. A current that needs no bias holds the detector at "low" while
 the core is off (see the note on the detector's hold current).
 
 The detector also waits out the core's start-up overshoot, which kept READY
 until 9.3 us after the 1 us ramp at ss_cold. The delay capacitor C4 was
 reduced from 12 by 12 um to 11 by 11 um, which gives 8.2 us there and still
-leaves READY 1.3 us after the currents have settled at ff_hot.
+leaves READY 1.5 us after the currents have settled at ff_hot.
 
 ============================  =====  =======  ======
 start-up bench                tt     ss_cold  ff_hot
 ============================  =====  =======  ======
 ready_before_settled          0      0        0
 settle_us                     2.63   3.09     2.11
-READY after the 1 us ramp     5.33   8.19     3.41
-READY after the power-down    5.27   8.13     3.47
-READY after the 100 us ramp   -12.1  0.14     -20.6
+READY after the 1 us ramp     5.43   8.19     3.61
+READY after the power-down    5.33   8.13     3.62
+READY after the 100 us ramp   -11.4  0.55     -19.7
 ============================  =====  =======  ======
 
 Times are in microseconds from the end of each ramp. The figures come from the

@@ -11,9 +11,9 @@ branch, so the detector read the supply low at the lowest operating supply and
 READY would never have risen. The nominal ratio of 1 to 48 came out near
 1 to 14 between the short diode and the long hold device.
 
-The hold device now takes 2.0 to 3.8 nA from a pull-up of 0.31 to 0.83 uA
-through a 16 um mirror diode, and raises the trip by 16 to 19 mV (DC sweeps of
-trim_bias alone with and without it, at the three corners).
+The hold device (L 8 um) now takes 2.8 to 7.5 nA from a pull-up of 0.31 to
+0.83 uA through a 16 um mirror diode, and raises the trip by 25 to 35 mV (DC
+sweeps of trim_bias alone with and without it, at the three corners).
 
 The figures come from an operating point of trim_bias alone at ss_cold, on the
 schematic.
