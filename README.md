@@ -30,7 +30,11 @@ Figures from the last whole run, a clean clone of commit d6425a8 running
 transistors with estimated wire loads, and no layout is drawn or extracted
 yet. Each cell is the worst value over that corner's conditions (temperature
 and supply where the row sets them). Rows marked open are listed in
-`signoff/pending`.
+`signoff/pending`. After the supply detector was added to the trim bias, the
+startup, stability and power_up benches at the three corners and the power
+bench at tt were run again with `signoff sim`, and their rows show those runs.
+Energy per trit at ss_cold and ff_hot and every other row are still from the
+whole run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -45,13 +49,13 @@ and supply where the row sets them). Rows marked open are listed in
 | trim_reach_negative (mV) | at least 50 | 68.0 | 77.1 | 61.8 | met |
 | trimmed_drift (mV) | at most 8 | 3.38 | 3.13 | 3.75 | met |
 | input_noise, .noise estimate (mV) | at most 1.5 | 1.29 | 1.24 | 1.34 | met |
-| power (uW) | at most 50 | 35.0 | | | met |
-| energy_per_trit, stretch (pJ) | at most 2 | 3.50 | 2.46 | 6.54 | missed, gates nothing |
-| bias_startup (us) | at most 10 | 2.60 | 3.07 | 2.01 | met |
+| power (uW) | at most 50 | 36.8 | | | met |
+| energy_per_trit, stretch (pJ) | at most 2 | 3.68 | 2.46 | 6.54 | missed, gates nothing |
+| bias_startup (us) | at most 10 | 2.63 | 3.09 | 2.11 | met |
 | bias_loop_stability (deg) | at least 45 | 82.1 | 83.7 | 79.3 | met |
 | logic_reset, unknown outputs | at most 0 | 0 | | | met |
 | power_up_early_trits (own row) | at most 0 | 0 | 0 | 0 | met |
-| ready_after_settling (own row) | at most 0 | 1 | 1 | 1 | open |
+| ready_after_settling (own row) | at most 0 | 0 | 0 | 0 | met |
 | comparator_decisions (comparator.toml) | at most 0 | 0 | 0 | 0 | met on the schematic, layout not drawn |
 | model_agreement, model_trit_error_rate | | | | | not built |
 | trim_logic, trim_logic_dies | | | | | not built |
