@@ -343,8 +343,8 @@ Crossed corners of the trim bias
 The trim bias was run outside CI at four corners that cross supply, temperature
 and the resistor and capacitor corner against the process, with both
 comparators as its load: the startup and stability benches of
-``review/trim_bias_corners.toml`` (``signoff sim``, schematic, the supply
-detector in the ready path). Times are in microseconds, and the ready times are
+``review/trim_bias_corners.toml`` (``signoff sim``, schematic, commit d1cc44c,
+with the supply detector in the ready path). Times are in microseconds, and the ready times are
 counted from the end of each ramp.
 
 .. list-table::
