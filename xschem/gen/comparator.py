@@ -74,10 +74,6 @@ def comparator(path):
               f"M{base + 2}", (x + 300, 1000))
         s.mos(PFET, f"TB{k}", f"T{k}", "VDD", "VDD", 0.42, 0.15, 1, "bit inverter", f"M{base + 3}", (x, 600))
         s.mos(NFET, f"TB{k}", f"T{k}", "VSS", "VSS", 0.42, 0.15, 1, "bit inverter", f"M{base + 4}", (x, 800))
-
-    # wire loads
-    s.load("SN", "2f", "C1", (1600, 0))
-    s.load("RN", "2f", "C2", (2000, 0))
     s.write(path)
 
 
