@@ -7,10 +7,12 @@ IVERILOG ?= iverilog
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 RTL := rtl/trit_encoder.sv
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LAYOUTS := build/layout/comparator.gds
 
-.PHONY: all netlist rtl test logic-reset signoff signoff-comparator signoff-pastrit ci review drift-mismatch clean
+.PHONY: all netlist layout rtl test logic-reset signoff signoff-comparator signoff-pastrit ci review drift-mismatch clean
 
-all: netlist rtl
+all: netlist layout rtl
 
 netlist: $(NETLISTS)
 
@@ -21,6 +23,16 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(dir $@)) $< >$@.log 2>&1
 	@grep -q '^\.subckt $*' $@ || { cat $@.log; echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
+
+layout: $(LAYOUTS)
+
+# Magic carries on past an error in a batch script, so the script deletes its
+# old GDS first and a missing one is the failure
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(dir $@)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1 \
+	  || { cat build/layout/$*.log; rm -f $@; exit 1; }
+	@test -s $@ || { cat build/layout/$*.log; echo "Magic wrote no GDS for $*"; exit 1; }
 
 rtl: build/rtl/trit_encoder_cosim.vvp
 
