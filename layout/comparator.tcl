@@ -187,21 +187,21 @@ set column_pitch 9.6
 set row_pitch 1.3
 set array_bottom 1.5
 row array [expr {$array_bottom + $rows_in_array * $row_pitch + 0.4}]
-channel c0 {VS BIT0 BIT1 BIT2 BIT3 BIT4 BIT5 BIT6 BIT7 VSS VBT SUMP SUMN {TB0 TB1 TB2 TB3 TB4 TB5 TB6 TB7} CLKC}
+channel c0 {VS BIT0 BIT1 BIT2 BIT3 BIT4 BIT5 BIT6 BIT7 VBT {TB0 TB1 TB2 TB3 TB4 TB5 TB6 TB7} VSS SUMP SUMN VSS CLKC}
 row bits 3.6
 channel c1 {tap {T0 T1 T2 T3 T4 T5 T6 T7} CLKD VSS {TB0 TB1 TB2 TB3 TB4 TB5 TB6 TB7} VDD}
 row inverters 2.4
 channel c2 {tap {T0 T1 T2 T3 T4 T5 T6 T7} CLKC NB VBC VBN}
 row tail 11.6
-channel c3 {tap VSS NB PB TAIL INP INN VSS}
+channel c3 {tap VSS NB PB TAIL VSS INP INN VSS}
 row pair_low 5.4
-channel c3b {TAIL DN DP TAIL SUMP SUMN VSS}
+channel c3b {TAIL DN DP TAIL {SUMP SUMN} VSS}
 row pair_high 5.4
-channel c4 {tap VSS VBC INP INN DP DN SN RN}
+channel c4 {tap VSS VBC {INP INN} {DP DN} {SN RN}}
 row latch 2.4
-channel c5 {SN RN DP DN PB NB VDD}
+channel c5 {VDD SN {DP DN} RN VDD PB NB}
 row precharge 2.6
-channel c6 {tap CLKC RN SN PB}
+channel c6 {tap CLKC SN RN CLKC PB}
 set top $level
 
 proc base {row} { expr {[lindex $::rows($row) 0] + 0.7} }
@@ -223,9 +223,11 @@ proc drop {model w row} {
     expr {[ceiling $row] - $w / 2.0 - $shift}
 }
 
-# spines, outer margins; mirrored pairs at equal distance from the axis
-set spine_x {DP -50.5 DN 50.5 SN -51.2 RN 51.2 SUMP -51.9 SUMN 51.9
+# spines: the drain, output and trim sums as short mirrored links beside the
+# pair, supplies and biases in the outer margins
+set spine_x {DP -6.5 DN 6.5 SN -7.2 RN 7.2 SUMP -8.8 SUMN 8.8
              VDD -52.6 VSS 52.6 CLKC -53.3 NB 53.3 VBC -54.0 PB 54.0}
+set clock_return 54.7
 array set sx $spine_x
 spine VDD $sx(VDD) {c1 c5}
 spine VSS $sx(VSS) {c0 c1 c3 c3b c4}
@@ -236,6 +238,8 @@ spine RN $sx(RN) {c4 c5 c6}
 spine SUMP $sx(SUMP) {c0 c3b}
 spine SUMN $sx(SUMN) {c0 c3b}
 spine CLKC $sx(CLKC) {c0 c2 c6}
+# a second clock spine on the right keeps the clock tracks beside SN and RN equal
+spine CLKC $clock_return {c0 c2 c6}
 spine NB $sx(NB) {c2 c3 c5}
 spine PB $sx(PB) {c3 c5 c6}
 spine VBC $sx(VBC) {c2 c4}
