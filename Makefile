@@ -8,7 +8,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 RTL := rtl/trit_encoder.sv
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-LAYOUTS := build/layout/comparator.gds
+LAYOUTS := build/layout/comparator.gds build/layout/comparator.spice
 
 .PHONY: all netlist layout rtl test logic-reset signoff signoff-comparator signoff-pastrit ci review drift-mismatch clean
 
@@ -33,6 +33,16 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1 \
 	  || { cat build/layout/$*.log; rm -f $@; exit 1; }
 	@test -s $@ || { cat build/layout/$*.log; echo "Magic wrote no GDS for $*"; exit 1; }
+
+# the netlist that sign-off simulates: Magic's flat extraction with the
+# parallel units of the slice array and the pair merged
+build/layout/comparator_magic.spice: build/layout/comparator.gds layout/extract.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl </dev/null >build/layout/extract.log 2>&1 \
+	  || { cat build/layout/extract.log; exit 1; }
+	@test -s $@ || { cat build/layout/extract.log; echo "Magic extracted nothing from comparator"; exit 1; }
+
+build/layout/comparator.spice: build/layout/comparator_magic.spice build/netlist/comparator.spice pastrit/merge.py
+	$(PYTHON) -m pastrit.merge $< build/netlist/comparator.spice $@
 
 rtl: build/rtl/trit_encoder_cosim.vvp
 

@@ -457,7 +457,11 @@ set vcm_y [expr {$top + 0.5}]
 keep metal2 VCM -44.0 [expr {$vcm_y - 0.2}] -43.0 [expr {$vcm_y + 0.2}]
 set ports {VDD c5 VSS c4 INP c4 INN c4 CLKC c6 VCM - VBN c2 VBT c0 VBC c4
            T0 c1 T1 c1 T2 c1 T3 c1 T4 c1 T5 c1 T6 c1 T7 c1 SN c6 RN c6}
-foreach {name channel} $ports {
+# inner nets are labelled too, so that benches can probe them by their
+# schematic names in the extracted netlist
+set inner {DP c4 DN c4 TAIL c3b SUMP c3b SUMN c3b NB c2 PB c3 VS c0 CLKD c1}
+for {set k 0} {$k < 8} {incr k} { lappend inner BIT$k c0 TB$k c1 }
+foreach {name channel} [concat $ports $inner] {
     if {$channel ne "-"} {
         set x [expr {[lindex [lsort -real $extra($channel,$name)] 0] + 1.0}]
         lappend extra($channel,$name) $x
@@ -489,6 +493,11 @@ foreach {name channel} $ports {
         label $name c metal3
     }
     port make [incr index]
+}
+foreach {name channel} $inner {
+    lassign $place($name) x y
+    box [at $x] [at $y] [at $x] [at $y]
+    label $name c metal3
 }
 
 # nets that touch or sit closer than the spacing rule on m2 and m3
