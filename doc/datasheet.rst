@@ -100,3 +100,49 @@ The simulation benches run the same search with one decision through each
 network per trial bit, since their comparators are free of noise, and they
 search both words in the same run, comparator A on +15 mV in one period and
 comparator B on -15 mV in another. A split vote keeps the bit off.
+
+Comparator layout
+-----------------
+
+.. figure:: figures/comparator_layout.png
+   :width: 100 %
+
+   The comparator as drawn, from ``layout/render.py`` (slice array at the
+   bottom, input pair in the middle, precharge row at the top).
+
+The comparator is drawn in Magic by ``layout/comparator.tcl``, which places
+the kit's devices with Magic's sky130 device generators and draws every wire
+itself. Devices stand in rows, with their gates wired to the routing channel
+on one side and their diffusion stripes to the channel on the other. Each
+terminal reaches its net's metal 3 track in the channel on a short metal 2
+stub, and nets that cross rows run on vertical metal 2 links. From the bottom
+up the rows hold the slice array, the bit switches, the bit inverters in their
+own n-well, the tail with its mirror and the decoupling devices, the input pair
+in two rows with the trim cascodes beside its lower row and the drain
+capacitors beside its upper row, the latch NMOS, and the precharge row with the
+latch PMOS. Supplies, the clock, VBC and the mirror nodes NB and PB run on links
+in the side margins. SN and RN, INP and INN, DP and DN, and SUMP and SUMN run
+on short links at 3.25, 4.6, 5.62 and 8.8 um either side of the pair's axis.
+
+The input pair is a cross-coupled quad of LVT units (W 4, L 1): A above B on
+the left and B above A on the right, with a dummy unit at each end of both
+rows. The latch, the precharge devices, the drain capacitors and the cascodes
+are mirrored about the pair's axis, and the DP and DN runs, and the INP and INN
+runs, are mirror images of equal length. The slice array is one block of 255
+units (W 0.42, L 7.9) in eight columns, with a column of dummy units at each
+end and a row of dummies along the top and bottom. Bit 7 takes four columns,
+bit 6 two and bit 5 one, and bits 0 to 4 share the column beside bit 5, each
+laid out symmetrically about the array's middle row, so that every bit is
+centred within half a column of the array's axis. One spare unit in the shared
+column is a dummy. The substrate is tapped by a ring round the array, by taps
+in every gap between its columns and by strips in the routing channels, and VSS
+is the only ground.
+
+Every port is labelled on metal in the top cell, in the schematic's order. The
+inner nets (DP, DN, TAIL, SUMP, SUMN, NB, PB, VS, CLKD, BIT0 to BIT7, TB0 to
+TB7) are labelled too, so that benches probe them by name. The netlist that is
+simulated is Magic's capacitance extraction of the layout, with the parallel
+units of each slice bit and of the pair merged into one multi-finger device as
+in the schematic (``pastrit/merge.py``). Merging keeps each bit's single
+mismatch draw over its whole area and makes the comparator simulate about five
+times faster than with one device a unit.

@@ -41,7 +41,7 @@ proc via3 {net x y} {
     rect metal4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
 }
 proc vwire {layer net x y1 y2 {width 0.28}} {
-    keep $layer $net [expr {$x - $width / 2}] [expr {min($y1, $y2)}] [expr {$x + $width / 2}] [expr {max($y1, $y2)}]
+    keep $layer $net [expr {$x - $width / 2.0}] [expr {min($y1, $y2)}] [expr {$x + $width / 2.0}] [expr {max($y1, $y2)}]
 }
 
 # vertical stacking of device rows and routing channels
@@ -52,7 +52,7 @@ proc row {name height} {
 }
 
 # a channel holds m3 tracks, bottom first, and tap strips; a slot may hold
-# several nets whose spans do not overlap
+# several nets whose spans do not overlap, and a gap keeps neighbours apart
 set pitch 0.7
 proc channel {name slots} {
     set y [expr {$::level + 0.55}]
@@ -63,7 +63,6 @@ proc channel {name slots} {
     }
     set ::channels($name) [list $::level [expr {$y - $::pitch + 0.55}]]
     set ::level [expr {$y - $::pitch + 0.55}]
-    lappend ::channel_order $name
 }
 proc track {name net direction} {
     set found {}
@@ -76,7 +75,7 @@ proc track {name net direction} {
     return [expr {$direction eq "up" ? [lindex $found 0] : [lindex $found end]}]
 }
 
-# stubs: a terminal reaches its net's track in a channel, directly above or below
+# stub from a terminal to its net's track in the channel above or below
 set stubs {}
 proc stub {channel net x y} {
     set direction [expr {$y < [lindex $::channels($channel) 0] ? "up" : "down"}]
@@ -98,20 +97,18 @@ proc definition {model w l nf gate} {
     return $::definitions($key)
 }
 
-# places a device with its origin at x y and wires its gate to the channel on
-# its gate side and every diffusion stripe to the channel on the other side;
-# stripe nets repeat when fewer are given than stripes
-proc mos {name model w l nf gate x y gnet snets below above {orient ""}} {
+# a device with its origin at x y, its gate wired to the channel on the gate
+# side and every diffusion stripe to the channel on the other side, the stripe
+# nets repeating when fewer are given than stripes
+proc mos {name model w l nf gate x y gnet snets below above} {
     set def [definition $model $w $l $nf $gate]
     box [at $x] [at $y] [at $x] [at $y]
-    if {$orient eq ""} {
-        getcell $def child 0 0
-    } else {
-        getcell $def $orient child 0 0
-    }
+    getcell $def child 0 0
     identify $name
     select clear
 
+    # offsets of the diffusion from the origin and of the gate contact from the
+    # diffusion, as the generator draws them
     set p [string match p* $model]
     set shift [expr {$p ? 0.18 : 0.155}]
     set reach [expr {$p ? 0.32 : 0.275}]
@@ -193,15 +190,15 @@ channel c1 {tap {T0 T1 T2 T3 T4 T5 T6 T7} CLKD VSS {TB0 TB1 TB2 TB3 TB4 TB5 TB6 
 row inverters 2.4
 channel c2 {tap {T0 T1 T2 T3 T4 T5 T6 T7} CLKC NB VBC VBN}
 row tail 11.6
-channel c3 {tap VSS NB PB TAIL VSS INP INN VSS}
+channel c3 {tap VSS NB PB TAIL VSS INP INN VSS VBC}
 row pair_low 5.4
 channel c3b {TAIL DN DP TAIL {SUMP SUMN} VSS}
 row pair_high 5.4
-channel c4 {tap VSS VBC {INP INN} {DP DN} {SN RN}}
+channel c4 {tap VSS {INP INN} gap {DP DN} {SN RN}}
 row latch 2.4
-channel c5 {VDD SN {DP DN} RN VDD PB NB}
+channel c5 {SN {DP DN} RN PB NB VDD}
 row precharge 2.6
-channel c6 {tap CLKC SN RN CLKC PB}
+channel c6 {tap CLKC gap SN gap RN gap CLKC PB}
 set top $level
 
 proc base {row} { expr {[lindex $::rows($row) 0] + 0.7} }
@@ -225,9 +222,8 @@ proc drop {model w row} {
 
 # spines: the drain, output and trim sums as short mirrored links beside the
 # pair, supplies and biases in the outer margins
-set spine_x {DP -6.5 DN 6.5 SN -7.2 RN 7.2 SUMP -8.8 SUMN 8.8
-             VDD -52.6 VSS 52.6 CLKC -53.3 NB 53.3 VBC -54.0 PB 54.0}
-set clock_return 54.7
+set spine_x {DP -5.62 DN 5.62 SN -3.25 RN 3.25 SUMP -8.8 SUMN 8.8
+             VDD -52.6 VSS 52.6 CLKC -53.3 NB 53.3 PB 54.0 VBC 54.7}
 array set sx $spine_x
 spine VDD $sx(VDD) {c1 c5}
 spine VSS $sx(VSS) {c0 c1 c3 c3b c4}
@@ -237,12 +233,13 @@ spine SN $sx(SN) {c4 c5 c6}
 spine RN $sx(RN) {c4 c5 c6}
 spine SUMP $sx(SUMP) {c0 c3b}
 spine SUMN $sx(SUMN) {c0 c3b}
-spine CLKC $sx(CLKC) {c0 c2 c6}
-# a second clock spine on the right keeps the clock tracks beside SN and RN equal
-spine CLKC $clock_return {c0 c2 c6}
+spine CLKC $sx(CLKC) {c0 c6}
+# the clock reaches the inverters' channel on a short link of its own, because
+# a clock track alongside NB across the cell kicked the tail mirror at every edge
+spine CLKC 43.5 {c0 c2}
 spine NB $sx(NB) {c2 c3 c5}
 spine PB $sx(PB) {c3 c5 c6}
-spine VBC $sx(VBC) {c2 c4}
+spine VBC $sx(VBC) {c2 c3}
 
 # slice array: 8 bit columns between dummy columns, bit 7 in four columns,
 # bit 6 in two, bit 5 in one, bits 0 to 4 sharing the column beside it, each
@@ -371,19 +368,19 @@ mos pair_b1 $lvt 4 1 1 up 1.1 $y INN {DN TAIL} c3b c4
 mos pair_dummy2 $lvt 4 1 1 up -3.3 $y VSS {VSS} c3b c4
 mos pair_dummy3 $lvt 4 1 1 up 3.3 $y VSS {VSS} c3b c4
 spine TAIL 0.0 {c3 c3b}
-spine INP -5.0 {c3 c4}
-spine INN 5.0 {c3 c4}
+spine INP -4.6 {c3 c4}
+spine INN 4.6 {c3 c4}
 
 # trim cascodes and drain capacitors beside the pair
-mos cascode_p nfet_01v8 2 0.5 2 up -13.0 [lift nfet_01v8 2 pair_high] VBC {SUMP DP} c3b c4
-mos cascode_n nfet_01v8 2 0.5 2 up 13.0 [lift nfet_01v8 2 pair_high] VBC {SUMN DN} c3b c4
+mos cascode_p nfet_01v8 2 0.5 2 down -7.3 [drop nfet_01v8 2 pair_low] VBC {SUMP DP} c3 c3b
+mos cascode_n nfet_01v8 2 0.5 2 down 7.3 [drop nfet_01v8 2 pair_low] VBC {SUMN DN} c3 c3b
 box 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 scratch w 2 l 2
 set mim [instance list celldef scratch]
 select cell scratch
 delete
 set ym [expr {([lindex $rows(pair_high) 0] + [lindex $rows(pair_high) 1]) / 2.0}]
-foreach {name x orient net} {drain_cap_p -8.0 "" DP drain_cap_n 8.0 h DN} {
+foreach {name x orient net} {drain_cap_p -5.9 "" DP drain_cap_n 5.9 h DN} {
     box [at $x] [at $ym] [at $x] [at $ym]
     if {$orient eq ""} { getcell $mim child 0 0 } else { getcell $mim $orient child 0 0 }
     identify $name
@@ -452,10 +449,11 @@ foreach entry $spines {
 }
 
 # ports in the schematic's order, on metal in this cell, each on its track
-# a micron clear of the vias
+# clear of the vias
+# VCM reaches no device in the comparator, so its port is a lone piece of metal
 set vcm_y [expr {$top + 0.5}]
 keep metal2 VCM -44.0 [expr {$vcm_y - 0.2}] -43.0 [expr {$vcm_y + 0.2}]
-set ports {VDD c5 VSS c4 INP c4 INN c4 CLKC c6 VCM - VBN c2 VBT c0 VBC c4
+set ports {VDD c5 VSS c4 INP c4 INN c4 CLKC c6 VCM - VBN c2 VBT c0 VBC c3
            T0 c1 T1 c1 T2 c1 T3 c1 T4 c1 T5 c1 T6 c1 T7 c1 SN c6 RN c6}
 # inner nets are labelled too, so that benches can probe them by their
 # schematic names in the extracted netlist
@@ -463,7 +461,8 @@ set inner {DP c4 DN c4 TAIL c3b SUMP c3b SUMN c3b NB c2 PB c3 VS c0 CLKD c1}
 for {set k 0} {$k < 8} {incr k} { lappend inner BIT$k c0 TB$k c1 }
 foreach {name channel} [concat $ports $inner] {
     if {$channel ne "-"} {
-        set x [expr {[lindex [lsort -real $extra($channel,$name)] 0] + 1.0}]
+        set offset [expr {$name in $inner ? -0.6 : 1.0}]
+        set x [expr {[lindex [lsort -real $extra($channel,$name)] 0] + $offset}]
         lappend extra($channel,$name) $x
         set place($name) [list $x [track $channel $name up]]
     }
@@ -473,10 +472,13 @@ foreach {name channel} [concat $ports $inner] {
 foreach key [array names extra] {
     lassign [split $key ,] channel net
     set xs [lsort -real $extra($key)]
+    # a track with a single via is stretched to the minimum metal 3 area
+    set x1 [expr {min([lindex $xs 0] - 0.165, ([lindex $xs 0] + [lindex $xs end]) / 2.0 - 0.4)}]
+    set x2 [expr {max([lindex $xs end] + 0.165, ([lindex $xs 0] + [lindex $xs end]) / 2.0 + 0.4)}]
     foreach slotted $slots($channel) {
         lassign $slotted names yt
         if {$net in $names} {
-            keep metal3 $net [expr {[lindex $xs 0] - 0.165}] [expr {$yt - 0.165}] [expr {[lindex $xs end] + 0.165}] [expr {$yt + 0.165}]
+            keep metal3 $net $x1 [expr {$yt - 0.165}] $x2 [expr {$yt + 0.165}]
         }
     }
 }

@@ -78,7 +78,8 @@ Run the tests and the whole sign-off, as CI does:
 
     make ci
 
-`make ci` builds the netlists and the encoder from source, runs the Python and
+`make ci` builds the netlists, the comparator's layout and its extracted
+netlist, and the encoder from source, runs the Python and
 Icarus tests with pytest, and runs `signoff run` on `signoff/comparator.toml`
 and `signoff/pastrit.toml` side by side. `.ci/run`
 installs the Python packages of `requirements.txt`, checks that the EDA tools
@@ -90,18 +91,21 @@ The project needs `signoff`, which judges what the project has built: it runs
 the benches at the typical, slow and fast corners, holds every figure to the
 specification's limits in `signoff/pastrit.limits.toml`, and plants the faults
 of `signoff/pastrit.toml`. `signoff/comparator.toml` (kind analog, with
-`signoff/comparator.limits.toml`) judges the comparator alone. Until its
-layout is drawn, its DRC, LVS and extraction are not applicable and its
-decide bench runs on the schematic. Each configuration's last line is its
-verdict. Only SIGNOFF PASS is
+`signoff/comparator.limits.toml`) judges the comparator alone: zero errors in
+the kit's KLayout DRC deck and in Magic's full rules, an LVS match against the
+schematic, and the decide bench on the extracted netlist. The front end of
+`signoff/pastrit.toml` simulates the same extracted comparators. Each
+configuration's last line is its verdict. Only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`, a row each with its reason, and SIGNOFF FAIL fails CI.
 
 ## Tools
 
 ngspice 45 with its d_cosim bridge to Icarus Verilog 13, xschem with the
-kit's xschemrc, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy and
-pytest, and `signoff`. The tools come with the machine image, and `.ci/run`
+kit's xschemrc, Magic 8.3 with the kit's magicrc, the SKY130 kit under
+`$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`. The layout's figure
+is rendered by KLayout's Python module (`$PYTHON_EXE layout/render.py`), which
+CI does not run. The tools come with the machine image, and `.ci/run`
 fails when one is missing. The Python model of the specification (numpy and
 scipy) and the cocotb bench of the trim search are not built yet.
 
@@ -141,6 +145,7 @@ finish within 2 hours. The budget is an open item in `signoff/pending`.
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells, and `gen/`, the scripts that write four of them |
+| `layout/` | the comparator drawn in Magic, its extraction script and the render of its figure |
 | `spice/` | `pastrit_fe.spice`, the level above the cells |
 | `rtl/`, `sim/` | trit encoder, and its wrapper for d_cosim |
 | `benches/` | signoff benches and their shared ngspice scripts in `lib/` |
