@@ -146,3 +146,28 @@ units of each slice bit and of the pair merged into one multi-finger device as
 in the schematic (``pastrit/merge.py``). Merging keeps each bit's single
 mismatch draw over its whole area and makes the comparator simulate about five
 times faster than with one device a unit.
+
+The sign-off run of ``signoff/comparator.toml`` on the drawn comparator gives
+these results, extracted layout. Thresholds are at the comparator's inputs.
+
+===================================== ========================================
+Check                                 Result
+===================================== ========================================
+DRC, kit's KLayout deck and Magic     no violation
+LVS                                   match, 65 devices and 19 ports
+area                                  13,950 um² (108.3 x 128.7 um)
+wiring capacitance                    885 fF in all, 11.5 fF on DP and on DN,
+                                      5.8 and 6.1 fF on SN and RN
+decide, tt                            0 errors; thresholds -46.9, +1.1 and
+                                      +45.1 mV at codes 0, 128 and 255
+decide, ff_hot                        0 errors; thresholds -41.6, +0.9 and
+                                      +40.4 mV
+decide, ss_cold                       no value: at code 0 the low output reads
+                                      0.325 V 45 ns after CLKC, 88 mV below the
+                                      threshold, against 0.324 V
+planted fault (bit 0 drawn as dummy)  caught by LVS
+===================================== ========================================
+
+The ss_cold failure is an open item. The low output falls after the decision
+only through the pair into the continuous tail, and the wiring on the drains,
+the outputs and the trim sums slows it.

@@ -52,10 +52,21 @@ and supply where the row sets them). Rows marked open are listed in
 | logic_reset, unknown outputs | at most 0 | 0 | | | met |
 | power_up_early_trits (own row) | at most 0 | 0 | 0 | 0 | met |
 | ready_after_settling (own row) | at most 0 | 1 | 1 | 1 | open |
-| comparator_decisions (comparator.toml) | at most 0 | 0 | 0 | 0 | met on the schematic, layout not drawn |
+| comparator_decisions (comparator.toml) | at most 0 | 0 | 0 | 0 | met on the schematic |
+| comparator_decisions, extracted layout | at most 0 | 0 | no value | 0 | open, missed at ss_cold |
 | model_agreement, model_trit_error_rate | | | | | not built |
 | trim_logic, trim_logic_dies | | | | | not built |
 | flow_violations, flow_slack_slow, flow_slack_fast | | | | | not built |
+
+The comparator is now drawn (`layout/comparator.tcl`). Its sign-off run finds
+no DRC violation in the kit's KLayout deck or Magic's full rules, an LVS match,
+13,950 um² of area and 885 fF of wiring, and its decide bench on the extracted
+netlist gives no errors at tt and ff_hot and stops at ss_cold, where the low
+output is too slow (see `signoff/pending`). The front end now simulates the
+extracted comparators, and only its noise bench has run on them (tt, 27 C:
+0.900 mV against 1.078 mV on the schematic). The other figures in the table
+are from the schematic. The decide row on the extracted layout took 8.2 CPU
+minutes in all with `-j 2`, the ss_cold run stopping early.
 
 The trim words found by the pattern bench were 157 and 97 at tt, 155 and 99
 at ss_cold, and 158 and 96 at ff_hot (comparator A for +15 mV, comparator B
@@ -134,6 +145,7 @@ somewhat; the total CPU time is from `/usr/bin/time` around `.ci/run`.
 | logic_reset | 1 | 0.0 | 0.0 |
 | startup, planted fault | 5 | 8.1 | 8.3 |
 | decide (comparator.toml) | 3 | 6.3 | 18.5 |
+| decide (comparator.toml), extracted layout | 3 | 4.0 | 8.2 |
 
 The whole of `.ci/run` took 66.5 minutes of wall time and 443 CPU minutes,
 over the 200 CPU minutes planned, and the common_mode, supply_step and
