@@ -127,14 +127,14 @@ on short links at 3.25, 4.6, 5.62 and 8.8 um either side of the pair's axis.
 The input pair is a cross-coupled quad of LVT units (W 4, L 1): A above B on
 the left and B above A on the right, with a dummy unit at each end of both
 rows. The latch, the precharge devices, the drain capacitors and the cascodes
-are mirrored about the pair's axis, and the DP and DN runs, and the INP and INN
-runs, are mirror images of equal length. The slice array is one block of 255
-units (W 0.42, L 7.9) in eight columns, with a column of dummy units at each
-end and a row of dummies along the top and bottom. Bit 7 takes four columns,
-bit 6 two and bit 5 one, and bits 0 to 4 share the column beside bit 5, each
-laid out symmetrically about the array's middle row, so that every bit is
-centred within half a column of the array's axis. One spare unit in the shared
-column is a dummy. The substrate is tapped by a ring round the array, by taps
+are mirrored about the pair's axis. DP and DN, and INP and INN, run as mirrored
+pairs of equal length, on adjacent track heights where their spans overlap.
+The slice array is one block of 255 units (W 0.42, L 7.9) in eight columns,
+with a column of dummy units at each end and a row of dummies along the top and
+bottom. Bit 7 takes four columns, bit 6 two and bit 5 one, and bits 0 to 4
+share the column beside bit 5, each laid out symmetrically about the array's
+middle row, so that every bit's centre lies within half a column and half a row
+of the array's centre. One spare unit in the shared column is a dummy. The substrate is tapped by a ring round the array, by taps
 in every gap between its columns and by strips in the routing channels, and VSS
 is the only ground.
 
