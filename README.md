@@ -56,10 +56,22 @@ whole run.
 | logic_reset, unknown outputs | at most 0 | 0 | | | met |
 | power_up_early_trits (own row) | at most 0 | 0 | 0 | 0 | met |
 | ready_after_settling (own row) | at most 0 | 0 | 0 | 0 | met |
-| comparator_decisions (comparator.toml) | at most 0 | 0 | 0 | 0 | met on the schematic, layout not drawn |
+| comparator_decisions (comparator.toml) | at most 0 | 0 | 0 | 0 | met on the schematic |
+| comparator_decisions, extracted layout | at most 0 | 0 | no value | 0 | open, missed at ss_cold |
 | model_agreement, model_trit_error_rate | | | | | not built |
 | trim_logic, trim_logic_dies | | | | | not built |
 | flow_violations, flow_slack_slow, flow_slack_fast | | | | | not built |
+
+The comparator is now drawn (`layout/comparator.tcl`). Its sign-off run finds
+no DRC violation in the kit's KLayout deck or Magic's full rules, an LVS match,
+13,950 um² of area and 885 fF of wiring, and its decide bench on the extracted
+netlist gives no errors at tt and ff_hot and stops at ss_cold, where the low
+output is too slow (see `signoff/pending`). The front end now simulates the
+extracted comparators, and only its noise bench (tt, 27 C: 0.900 mV against
+1.078 mV on the schematic) and its power bench (tt: 38.4 uW, 2.8 CPU minutes)
+have run on them. The other figures in the table
+are from the schematic. The decide row on the extracted layout took 8.2 CPU
+minutes in all with `-j 2`, the ss_cold run stopping early.
 
 The trim words found by the pattern bench were 157 and 97 at tt, 155 and 99
 at ss_cold, and 158 and 96 at ff_hot (comparator A for +15 mV, comparator B
@@ -82,7 +94,8 @@ Run the tests and the whole sign-off, as CI does:
 
     make ci
 
-`make ci` builds the netlists and the encoder from source, runs the Python and
+`make ci` builds the netlists, the comparator's layout and its extracted
+netlist, and the encoder from source, runs the Python and
 Icarus tests with pytest, and runs `signoff run` on `signoff/comparator.toml`
 and `signoff/pastrit.toml` side by side. `.ci/run`
 installs the Python packages of `requirements.txt`, checks that the EDA tools
@@ -94,18 +107,21 @@ The project needs `signoff`, which judges what the project has built: it runs
 the benches at the typical, slow and fast corners, holds every figure to the
 specification's limits in `signoff/pastrit.limits.toml`, and plants the faults
 of `signoff/pastrit.toml`. `signoff/comparator.toml` (kind analog, with
-`signoff/comparator.limits.toml`) judges the comparator alone. Until its
-layout is drawn, its DRC, LVS and extraction are not applicable and its
-decide bench runs on the schematic. Each configuration's last line is its
-verdict. Only SIGNOFF PASS is
+`signoff/comparator.limits.toml`) judges the comparator alone: zero errors in
+the kit's KLayout DRC deck and in Magic's full rules, an LVS match against the
+schematic, and the decide bench on the extracted netlist. The front end of
+`signoff/pastrit.toml` simulates the same extracted comparators. Each
+configuration's last line is its verdict. Only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`, a row each with its reason, and SIGNOFF FAIL fails CI.
 
 ## Tools
 
 ngspice 45 with its d_cosim bridge to Icarus Verilog 13, xschem with the
-kit's xschemrc, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy and
-pytest, and `signoff`. The tools come with the machine image, and `.ci/run`
+kit's xschemrc, Magic 8.3 with the kit's magicrc, the SKY130 kit under
+`$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`. The layout's figure
+is rendered by KLayout's Python module (`$PYTHON_EXE layout/render.py`), which
+CI does not run. The tools come with the machine image, and `.ci/run`
 fails when one is missing. The Python model of the specification (numpy and
 scipy) and the cocotb bench of the trim search are not built yet.
 
@@ -134,6 +150,7 @@ somewhat; the total CPU time is from `/usr/bin/time` around `.ci/run`.
 | logic_reset | 1 | 0.0 | 0.0 |
 | startup, planted fault | 5 | 8.1 | 8.3 |
 | decide (comparator.toml) | 3 | 6.3 | 18.5 |
+| decide (comparator.toml), extracted layout | 3 | 4.0 | 8.2 |
 
 The whole of `.ci/run` took 66.5 minutes of wall time and 443 CPU minutes,
 over the 200 CPU minutes planned, and the common_mode, supply_step and
@@ -145,6 +162,7 @@ finish within 2 hours. The budget is an open item in `signoff/pending`.
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells, and `gen/`, the scripts that write four of them |
+| `layout/` | the comparator drawn in Magic, its extraction script and the render of its figure |
 | `spice/` | `pastrit_fe.spice`, the level above the cells |
 | `rtl/`, `sim/` | trit encoder, and its wrapper for d_cosim |
 | `benches/` | signoff benches and their shared ngspice scripts in `lib/` |
