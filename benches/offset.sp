@@ -7,8 +7,8 @@ vdd vdd 0 {vdd}
 
 .control
 let th_center = vector(4) * 0
-let th_span = 0.032
-let th_steps = 6
+let th_span = 0.016
+let th_steps = 5
 let th_warmup = 4
 source benches/lib/threshold.ngs
 

@@ -96,10 +96,11 @@ dI = Iu (2 code - 255). The tester runs these steps at 27 C and 1.8 V:
    with QB.
 6. Store both words in the trim registers.
 
-The simulation benches run the same search with one decision through each
-network per trial bit, since their comparators are free of noise, and they
-search both words in the same run, comparator A on +15 mV in one period and
-comparator B on -15 mV in another. A split vote keeps the bit off.
+The simulation benches run the same search with one decision per trial bit,
+since their comparators are free of noise, and they search both words in the
+same run, comparator A on +15 mV in odd periods and comparator B on -15 mV in
+even ones, so each takes its bits through one network. The found code and
+the next are then tried through both networks.
 
 Comparator layout
 -----------------

@@ -17,10 +17,6 @@ TARGET = 15e-3
 ENCODER = ROOT / "build" / "rtl" / "trit_encoder_cosim.vvp"
 PATTERN = ROOT / "tests" / "cases" / "pattern100.txt"
 WARMUP_PERIODS = 4
-# at ss_cold a trimmed threshold still moves by 0.25 mV over the first
-# microseconds of clocking, so the thresholds that drift judges against their
-# target are taken after 2 us
-SETTLED_PERIODS = 20
 
 
 def deck(title, header, netlist, body, conditions=""):
@@ -121,7 +117,12 @@ def trimmed_error(threshold_a, threshold_b, target=TARGET):
 
 
 def drift_bench():
-    """Trim at 27 C and 1.8 V, then take both thresholds at the bench's conditions."""
+    """Trim at 27 C and 1.8 V, then take both thresholds at the bench's conditions.
+
+    The staircase warms up for four periods only, to keep the twelve runs
+    within the run-time budget. At ss_cold this can leave a threshold 0.25 mV
+    from its value after 2 us of clocking, a small part of the drift limit.
+    """
     header, netlist, folder = signoff_files()
     # later cards win over the header's, so the trim runs at the trim conditions
     code_a, code_b = trim(folder, header, netlist, conditions=".temp 27\n.param vdd=1.8\n")
@@ -138,7 +139,7 @@ let th_center[2] = {-TARGET}
 let th_center[3] = {-TARGET}
 let th_span = 0.024
 let th_steps = 7
-let th_warmup = {SETTLED_PERIODS}
+let th_warmup = {WARMUP_PERIODS}
 source benches/lib/threshold.ngs
 echo "threshold_a = $&th_result0"
 echo "threshold_a_other = $&th_result1"

@@ -59,5 +59,5 @@ def test_common_mode_without_movement(tmp_path):
 def test_supply_step_takes_the_latest_landing_and_larger_comparator(tmp_path, gains):
     figures = clean_run(tmp_path, SUPPLY_STEP, EQUAL,
                         ("step_a=0 step_b=0", f"step_a={gains[0]} step_b={gains[1]}"))
-    # 100 mV step, gain for each 10 ns, landing at 20 ns
-    assert figures["move"] == pytest.approx(4.0, abs=0.1)
+    # 100 mV step, gain for each 10 ns, landing at 20 ns; the search resolves 0.19 mV
+    assert figures["move"] == pytest.approx(4.0, abs=0.2)

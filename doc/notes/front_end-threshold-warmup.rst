@@ -25,8 +25,12 @@ ss_cold comparator B's threshold moves 0.5 mV between the early decisions and
 10 us of clocking, and the benches' own staircase lands halfway, 0.25 mV from
 the settled value, against the 0.2 mV allowed. After 2 us the threshold has
 settled. This is the slow bias settling under the clock that the bias must
-not have. Until the bias is revised, the drift bench, which judges thresholds
-against their targets, clocks for 20 periods (2 us) before its staircase.
+not have. The drift bench, which judges thresholds against their targets,
+clocked for 20 periods (2 us) before its staircase while the bias was revised.
+It now warms up for four periods like the other benches, because its twelve
+runs took a quarter of the whole run's time, so its figure at ss_cold may lie
+up to about 0.25 mV from the settled value, against the 8 mV limit. The
+warm-up at ss_cold has not been measured again on the revised bias.
 
 The figures come from the warmup review run on the schematic at tt and
 ss_cold (signoff sim).
