@@ -88,6 +88,10 @@ review: all
 	signoff sim review/pastrit_review.toml warmup --corner ss_cold
 	signoff sim review/trim_bias_corners.toml startup stability \
 	  --corner ss_cold_high_supply,ff_hot_low_supply,ss_cold_rc_low,ff_hot_rc_high
+	signoff sim review/comparator_corners.toml decide \
+	  --corner ss_cold_high_supply,ff_hot_low_supply,ss_cold_rc_low,ff_hot_rc_high
+	signoff sim review/front_end_corners.toml offset noise \
+	  --corner ss_cold_high_supply,ff_hot_low_supply,ss_cold_rc_low,ff_hot_rc_high --samples 0
 
 # trimmed drift over mismatch, at the four extremes of temperature and supply
 drift-mismatch: all
