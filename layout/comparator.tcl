@@ -184,7 +184,7 @@ set column_pitch 9.6
 set row_pitch 1.3
 set array_bottom 1.5
 row array [expr {$array_bottom + $rows_in_array * $row_pitch + 0.4}]
-channel c0 {VS BIT0 BIT1 BIT2 BIT3 BIT4 BIT5 BIT6 BIT7 VBT {TB0 TB1 TB2 TB3 TB4 TB5 TB6 TB7} VSS SUMP SUMN VSS CLKC}
+channel c0 {VS BIT0 BIT1 BIT2 BIT3 BIT4 BIT5 BIT6 BIT7 VBT VSS CLKC T7 T6 T5 T4 T3 T2 T1 T0 {SUMP SUMN}}
 row bits 3.6
 channel c1 {tap {T0 T1 T2 T3 T4 T5 T6 T7} CLKD VSS {TB0 TB1 TB2 TB3 TB4 TB5 TB6 TB7} VDD}
 row inverters 2.4
@@ -321,16 +321,20 @@ tap p [expr {-$ring_x - 0.5}] [expr {$ring_y - 0.25}] [expr {$ring_x + 0.5}] [ex
 tap p [expr {-$ring_x - 0.5}] [expr {$ring_y - 0.25}] [expr {-$ring_x}] [expr {$array_bottom + ($rows_in_array - 1) * $row_pitch + 0.5}]
 tap p $ring_x [expr {$ring_y - 0.25}] [expr {$ring_x + 0.5}] [expr {$array_bottom + ($rows_in_array - 1) * $row_pitch + 0.5}]
 
-# bit switches and inverters, one cell a bit
+# bit switches gathered under the cascodes, so that the trim sums stay short
+# local nets and the bit nets make the long run from the array; the inverters
+# sit beside the switches to SUMP, and each T line crosses in the slice
+# channel to its switch to SUMN
+set switch_pitch 2.7
 for {set k 0} {$k < 8} {incr k} {
-    set xb [expr {$x0 + $column_pitch * ($k < 5 ? $k : $k + 1)}]
+    set xs [expr {-9.95 - $k * $switch_pitch}]
     set y [lift nfet_01v8 0.42 bits]
-    mos steer_p$k nfet_01v8 0.42 0.15 1 up [expr {$xb - 1.2}] $y TB$k [list SUMP BIT$k] c0 c1
-    mos steer_n$k nfet_01v8 0.42 0.15 1 up $xb $y T$k [list BIT$k SUMN] c0 c1
-    mos invert_n$k nfet_01v8 0.42 0.15 1 up [expr {$xb + 1.2}] $y T$k [list TB$k VSS] c0 c1
-    mos invert_p$k pfet_01v8 0.42 0.15 1 up $xb [lift pfet_01v8 0.42 inverters] T$k [list VDD TB$k] c1 c2
-    spine TB$k [expr {$xb + 2.4}] {c0 c1}
-    spine T$k [expr {$xb - 2.4}] {c1 c2}
+    mos steer_p$k nfet_01v8 0.42 0.15 1 up $xs $y TB$k [list SUMP BIT$k] c0 c1
+    mos steer_n$k nfet_01v8 0.42 0.15 1 up [expr {-$xs}] $y T$k [list BIT$k SUMN] c0 c1
+    mos invert_n$k nfet_01v8 0.42 0.15 1 down [expr {$xs - 1.2}] [drop nfet_01v8 0.42 bits] T$k [list TB$k VSS] c0 c1
+    mos invert_p$k pfet_01v8 0.42 0.15 1 up [expr {$xs - 1.2}] [lift pfet_01v8 0.42 inverters] T$k [list VDD TB$k] c1 c2
+    spine T$k [expr {$xs - 2.0}] {c0 c2}
+    spine T$k [expr {2.0 - $xs}] {c0 c1}
 }
 
 # slice gate refresh
