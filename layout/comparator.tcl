@@ -140,7 +140,12 @@ proc mos {name model w l nf gate x y gnet snets below above} {
         set sx [expr {$x + ($i - $nf / 2.0) * $spacing}]
         set net [lindex $snets [expr {$i % $count}]]
         via1 $net $sx $centre
-        stub $schannel $net $sx $centre
+        if {$net in $::raised} {
+            via2 $net $sx $centre
+            lappend ::risers [list $net $sx $centre $::channels_down($net)]
+        } else {
+            stub $schannel $net $sx $centre
+        }
     }
 }
 
@@ -148,6 +153,15 @@ proc mos {name model w l nf gate x y gnet snets below above} {
 set spines {}
 proc spine {net x channels} {
     lappend ::spines [list $net $x $channels]
+}
+
+# a vertical m4 link from a terminal down to its net's track in a channel
+# below, which passes over the rows and channels between them; nets in raised
+# leave their devices this way rather than by a stub
+set risers {}
+set raised {}
+proc riser {net x y channel} {
+    lappend ::risers [list $net $x $y $channel]
 }
 
 # tap strips and their ties to a spine
@@ -184,15 +198,15 @@ set column_pitch 9.6
 set row_pitch 1.3
 set array_bottom 1.5
 row array [expr {$array_bottom + $rows_in_array * $row_pitch + 0.4}]
-channel c0 {VS BIT0 BIT1 BIT2 BIT3 BIT4 BIT5 BIT6 BIT7 VBT VSS CLKC T7 T6 T5 T4 T3 T2 T1 T0 {SUMP SUMN}}
+channel c0 {VS BIT0 BIT1 BIT2 BIT3 BIT4 BIT5 BIT6 BIT7 VBT VSS CLKC T7 T6 T5 T4 T3 T2 T1 T0}
 row bits 3.6
-channel c1 {tap {T0 T1 T2 T3 T4 T5 T6 T7} CLKD VSS {TB0 TB1 TB2 TB3 TB4 TB5 TB6 TB7} VDD}
+channel c1 {tap CLKD VSS {TB0 TB1 TB2 TB3 TB4 TB5 TB6 TB7} VDD}
 row inverters 2.4
 channel c2 {tap {T0 T1 T2 T3 T4 T5 T6 T7} CLKC NB VBC VBN}
 row tail 11.6
-channel c3 {tap VSS NB PB TAIL VSS INP INN VSS VBC}
+channel c3 {tap VSS NB PB TAIL VSS INP INN VSS VBC {TB7 T7} {TB6 T6} {TB5 T5} {TB4 T4} {TB3 T3} {TB2 T2} {TB1 T1} {TB0 T0}}
 row pair_low 5.4
-channel c3b {TAIL DN DP TAIL {SUMP SUMN} VSS}
+channel c3b {{TAIL SUMP SUMN} DN DP TAIL VSS}
 row pair_high 5.4
 channel c4 {tap VSS {INP INN} gap {DP DN} {SN RN}}
 row latch 2.4
@@ -222,17 +236,19 @@ proc drop {model w row} {
 
 # spines: the drain, output and trim sums as short mirrored links beside the
 # pair, supplies and biases in the outer margins
-set spine_x {DP -5.62 DN 5.62 SN -3.25 RN 3.25 SUMP -8.8 SUMN 8.8
+set spine_x {DP -5.62 DN 5.62 SN -3.25 RN 3.25
              VDD -52.6 VSS 52.6 CLKC -53.3 NB 53.3 PB 54.0 VBC 54.7}
 array set sx $spine_x
 spine VDD $sx(VDD) {c1 c5}
-spine VSS $sx(VSS) {c0 c1 c3 c3b c4}
+spine VSS $sx(VSS) {c0 c1 c3 c4}
+# the drain capacitors reach ground on short links of their own, so that no
+# ground track runs beside one trim sum only
+spine VSS -8.8 {c3 c3b}
+spine VSS 8.8 {c3 c3b}
 spine DP $sx(DP) {c3b c4 c5}
 spine DN $sx(DN) {c3b c4 c5}
 spine SN $sx(SN) {c4 c5 c6}
 spine RN $sx(RN) {c4 c5 c6}
-spine SUMP $sx(SUMP) {c0 c3b}
-spine SUMN $sx(SUMN) {c0 c3b}
 spine CLKC $sx(CLKC) {c0 c6}
 # the clock reaches the inverters' channel on a short link of its own, because
 # a clock track alongside NB across the cell kicked the tail mirror at every edge
@@ -294,7 +310,12 @@ for {set c 0} {$c < $columns} {incr c} {
     stub c0 VSS [expr {$xc - 4.095}] $ring_y
     set first [expr {$array_bottom + $row_pitch - 0.155}]
     if {$kind eq "shared"} {
-        foreach bit {4 3 2 1 0} { stub c0 BIT$bit [expr {$xc + $strap($bit)}] $first }
+        # each strap starts at its bit's lowest unit, which keeps the small
+        # bits' nets short
+        foreach bit {4 3 2 1 0} {
+            set lowest [expr {[lsearch [concat dummy $shared dummy] $bit] * $row_pitch + $array_bottom - 0.155}]
+            stub c0 BIT$bit [expr {$xc + $strap($bit)}] $lowest
+        }
     } elseif {$kind ne "dummy"} {
         stub c0 BIT$kind [expr {$xc + 4.095}] $first
     }
@@ -321,20 +342,14 @@ tap p [expr {-$ring_x - 0.5}] [expr {$ring_y - 0.25}] [expr {$ring_x + 0.5}] [ex
 tap p [expr {-$ring_x - 0.5}] [expr {$ring_y - 0.25}] [expr {-$ring_x}] [expr {$array_bottom + ($rows_in_array - 1) * $row_pitch + 0.5}]
 tap p $ring_x [expr {$ring_y - 0.25}] [expr {$ring_x + 0.5}] [expr {$array_bottom + ($rows_in_array - 1) * $row_pitch + 0.5}]
 
-# bit switches gathered under the cascodes, so that the trim sums stay short
-# local nets and the bit nets make the long run from the array; the inverters
-# sit beside the switches to SUMP, and each T line crosses in the slice
-# channel to its switch to SUMN
-set switch_pitch 2.7
+# bit inverters outside the bit nets' risers, each T line crossing in the
+# slice channel
 for {set k 0} {$k < 8} {incr k} {
-    set xs [expr {-9.95 - $k * $switch_pitch}]
-    set y [lift nfet_01v8 0.42 bits]
-    mos steer_p$k nfet_01v8 0.42 0.15 1 up $xs $y TB$k [list SUMP BIT$k] c0 c1
-    mos steer_n$k nfet_01v8 0.42 0.15 1 up [expr {-$xs}] $y T$k [list BIT$k SUMN] c0 c1
-    mos invert_n$k nfet_01v8 0.42 0.15 1 down [expr {$xs - 1.2}] [drop nfet_01v8 0.42 bits] T$k [list TB$k VSS] c0 c1
-    mos invert_p$k pfet_01v8 0.42 0.15 1 up [expr {$xs - 1.2}] [lift pfet_01v8 0.42 inverters] T$k [list VDD TB$k] c1 c2
-    spine T$k [expr {$xs - 2.0}] {c0 c2}
-    spine T$k [expr {2.0 - $xs}] {c0 c1}
+    set xi [expr {-24.0 - $k * 2.7}]
+    mos invert_n$k nfet_01v8 0.42 0.15 1 down $xi [drop nfet_01v8 0.42 bits] T$k [list TB$k VSS] c0 c1
+    mos invert_p$k pfet_01v8 0.42 0.15 1 up $xi [lift pfet_01v8 0.42 inverters] T$k [list VDD TB$k] c1 c2
+    spine T$k [expr {$xi - 0.8}] {c0 c2}
+    set gate_riser($k) [expr {$xi + 0.6}]
 }
 
 # slice gate refresh
@@ -378,6 +393,26 @@ spine INN 4.6 {c3 c4}
 # trim cascodes and drain capacitors beside the pair
 mos cascode_p nfet_01v8 2 0.5 2 down -7.3 [drop nfet_01v8 2 pair_low] VBC {SUMP DP} c3 c3b
 mos cascode_n nfet_01v8 2 0.5 2 down 7.3 [drop nfet_01v8 2 pair_low] VBC {SUMN DN} c3 c3b
+
+# bit switches in two mirrored groups beside the cascodes, so that the trim
+# sums stay short local nets; the bit nets and the switch gates come up on m4
+# from the channels below, because the bit nets carry their slice current at
+# all times and their wiring matters far less
+for {set k 0} {$k < 8} {incr k} {
+    lappend raised BIT$k
+    set channels_down(BIT$k) c0
+}
+for {set k 0} {$k < 8} {incr k} {
+    set xs [expr {-9.95 - $k * 1.5}]
+    set y [drop nfet_01v8 0.42 pair_low]
+    mos steer_p$k nfet_01v8 0.42 0.15 1 down $xs $y TB$k [list SUMP BIT$k] c3 c3b
+    mos steer_n$k nfet_01v8 0.42 0.15 1 down [expr {-$xs}] $y T$k [list BIT$k SUMN] c3 c3b
+    riser TB$k $gate_riser($k) [track c3 TB$k up] c1
+    riser T$k [expr {-$gate_riser($k)}] [track c3 T$k up] c0
+    lappend extra(c3,TB$k) $gate_riser($k)
+    lappend extra(c3,T$k) [expr {-$gate_riser($k)}]
+}
+
 box 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 scratch w 2 l 2
 set mim [instance list celldef scratch]
@@ -452,13 +487,22 @@ foreach entry $spines {
     vwire metal2 $net $x [lindex $ys 0] [lindex $ys end]
 }
 
+foreach entry $risers {
+    lassign $entry net x y channel
+    set yt [track $channel $net down]
+    via3 $net $x $yt
+    lappend extra($channel,$net) $x
+    via3 $net $x $y
+    rect metal4 [expr {$x - 0.15}] [expr {$yt - 0.165}] [expr {$x + 0.15}] [expr {$y + 0.165}]
+}
+
 # ports in the schematic's order, on metal in this cell, each on its track
 # clear of the vias
 # VCM reaches no device in the comparator, so its port is a lone piece of metal
 set vcm_y [expr {$top + 0.5}]
 keep metal2 VCM -44.0 [expr {$vcm_y - 0.2}] -43.0 [expr {$vcm_y + 0.2}]
 set ports {VDD c5 VSS c4 INP c4 INN c4 CLKC c6 VCM - VBN c2 VBT c0 VBC c3
-           T0 c1 T1 c1 T2 c1 T3 c1 T4 c1 T5 c1 T6 c1 T7 c1 SN c6 RN c6}
+           T0 c0 T1 c0 T2 c0 T3 c0 T4 c0 T5 c0 T6 c0 T7 c0 SN c6 RN c6}
 # inner nets are labelled too, so that benches can probe them by their
 # schematic names in the extracted netlist
 set inner {DP c4 DN c4 TAIL c3b SUMP c3b SUMN c3b NB c2 PB c3 VS c0 CLKD c1}
