@@ -313,8 +313,9 @@ for {set c 0} {$c < $columns} {incr c} {
         # each strap starts at its bit's lowest unit, which keeps the small
         # bits' nets short
         foreach bit {4 3 2 1 0} {
-            set lowest [expr {[lsearch [concat dummy $shared dummy] $bit] * $row_pitch + $array_bottom - 0.155}]
-            stub c0 BIT$bit [expr {$xc + $strap($bit)}] $lowest
+            set lowest [lsearch [concat dummy $shared dummy] $bit]
+            if {$lowest < 0} { continue }
+            stub c0 BIT$bit [expr {$xc + $strap($bit)}] [expr {$array_bottom + $lowest * $row_pitch - 0.155}]
         }
     } elseif {$kind ne "dummy"} {
         stub c0 BIT$kind [expr {$xc + 4.095}] $first
