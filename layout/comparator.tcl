@@ -142,6 +142,7 @@ proc mos {name model w l nf gate x y gnet snets below above} {
         via1 $net $sx $centre
         if {$net in $::raised} {
             via2 $net $sx $centre
+            keep metal3 $net [expr {$sx - 0.19}] [expr {$centre - 0.33}] [expr {$sx + 0.19}] [expr {$centre + 0.33}]
             lappend ::risers [list $net $sx $centre $::channels_down($net)]
         } else {
             stub $schannel $net $sx $centre
