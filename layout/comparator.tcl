@@ -242,10 +242,6 @@ set spine_x {DP -5.62 DN 5.62 SN -3.25 RN 3.25
 array set sx $spine_x
 spine VDD $sx(VDD) {c1 c5}
 spine VSS $sx(VSS) {c0 c1 c3 c4}
-# the drain capacitors reach ground on short links of their own, so that no
-# ground track runs beside one trim sum only
-spine VSS -8.8 {c3 c3b}
-spine VSS 8.8 {c3 c3b}
 spine DP $sx(DP) {c3b c4 c5}
 spine DN $sx(DN) {c3b c4 c5}
 spine SN $sx(SN) {c4 c5 c6}
@@ -428,7 +424,9 @@ foreach {name x orient net} {drain_cap_p -5.9 "" DP drain_cap_n 5.9 h DN} {
     select clear
     set side [expr {$x < 0 ? -1 : 1}]
     set mx [expr {$x + $side * 0.75}]
-    # top plate up to its drain track on m4, bottom plate down to ground on m3
+    # top plate up to its drain track on m4, bottom plate down to ground on m3;
+    # that ground track reaches the one below on a short m2 link beside the
+    # cascode, so that it runs beside neither trim sum
     set yt [track c4 $net down]
     rect metal4 [expr {$mx - 0.25}] $ym [expr {$mx + 0.25}] [expr {$yt + 0.165}]
     via3 $net $mx $yt
@@ -436,6 +434,13 @@ foreach {name x orient net} {drain_cap_p -5.9 "" DP drain_cap_n 5.9 h DN} {
     set yg [track c3b VSS down]
     keep metal3 VSS [expr {$mx - 0.25}] [expr {$yg - 0.165}] [expr {$mx + 0.25}] [expr {$ym - 1.0}]
     lappend ::extra(c3b,VSS) $mx
+    set xg [expr {$side * 8.8}]
+    set yv [track c3 VSS down]
+    vwire metal2 VSS $xg $yv $yg
+    via2 VSS $xg $yv
+    via2 VSS $xg $yg
+    lappend ::extra(c3,VSS) $xg
+    lappend ::extra(c3b,VSS) $xg
 }
 foreach channel {c3 c4} {
     set ptap_y [slot $channel tap]
