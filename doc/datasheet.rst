@@ -116,13 +116,24 @@ itself. Devices stand in rows, with their gates wired to the routing channel
 on one side and their diffusion stripes to the channel on the other. Each
 terminal reaches its net's metal 3 track in the channel on a short metal 2
 stub, and nets that cross rows run on vertical metal 2 links. From the bottom
-up the rows hold the slice array, the bit switches, the bit inverters in their
-own n-well, the tail with its mirror and the decoupling devices, the input pair
-in two rows with the trim cascodes beside its lower row and the drain
-capacitors beside its upper row, the latch NMOS, and the precharge row with the
-latch PMOS. Supplies, the clock, VBC and the mirror nodes NB and PB run on links
-in the side margins. SN and RN, INP and INN, DP and DN, and SUMP and SUMN run
-on short links at 3.25, 4.6, 5.62 and 8.8 um either side of the pair's axis.
+up the rows hold the slice array, the NMOS of the bit inverters with the clock
+delay devices, the inverters' PMOS in their own n-well, the tail with its
+mirror and the decoupling devices, the input pair in two rows with the trim
+cascodes and the bit switches beside its lower row and the drain capacitors
+beside its upper row, the latch NMOS, and the precharge row with the latch
+PMOS. Supplies, the clock, VBC and the mirror nodes NB and PB run on links in
+the side margins. SN and RN, INP and INN, and DP and DN run on short links at
+3.25, 4.6 and 5.62 um either side of the pair's axis.
+
+The bit switches stand in two mirrored groups, those to SUMP left of the pair
+and those to SUMN right of it, 1.5 um apart and starting 9.95 um from the axis.
+SUMP and SUMN are local tracks in the channel between the pair's rows, each
+joining one cascode to its eight switches. Each bit net leaves its two switches
+on a metal 4 riser down to its track above the slice array, and each switch
+gate comes up on metal 4 from its inverter's output (TB0 to TB7) or from its T
+line, which crosses the cell in the channel above the slice array. The
+inverters stand to the left, outside the bit nets' risers. Metal 4 is not
+drawn in the figure.
 
 The input pair is a cross-coupled quad of LVT units (W 4, L 1): A above B on
 the left and B above A on the right, with a dummy unit at each end of both
@@ -155,19 +166,32 @@ Check                                 Result
 ===================================== ========================================
 DRC, kit's KLayout deck and Magic     no violation
 LVS                                   match, 65 devices and 19 ports
-area                                  13,950 um² (108.3 x 128.7 um)
-wiring capacitance                    885 fF in all, 11.5 fF on DP and on DN,
-                                      5.8 and 6.1 fF on SN and RN
-decide, tt                            0 errors; thresholds -46.9, +1.1 and
-                                      +45.1 mV at codes 0, 128 and 255
-decide, ff_hot                        0 errors; thresholds -41.6, +0.9 and
-                                      +40.4 mV
-decide, ss_cold                       no value: at code 0 the low output reads
-                                      0.325 V 45 ns after CLKC, 88 mV below the
-                                      threshold, against 0.324 V
+area                                  14,709 um² (108.3 x 135.7 um)
+wiring capacitance                    1,049 fF in all
+decide, tt                            0 errors; thresholds -48.4, +1.6 and
+                                      +46.1 mV at codes 0, 128 and 255
+decide, ff_hot                        0 errors; thresholds -43.6, +1.4 and
+                                      +41.6 mV
+decide, ss_cold                       no value: at code 0 the staircase is
+                                      clean down to 64 mV below the threshold,
+                                      and at the first step above it (-56 mV)
+                                      SN reads 0.421 V 45 ns after CLKC,
+                                      against 0.324 V
 planted fault (bit 0 drawn as dummy)  caught by LVS
 ===================================== ========================================
 
-The ss_cold failure is an open item. The low output falls after the decision
-only through the pair into the continuous tail, and the wiring on the drains,
-the outputs and the trim sums slows it.
+The extraction gives this wiring on the nets that set the decision time.
+
+=================== ================
+Net                 Wiring (fF)
+=================== ================
+DP, DN              11.3, 11.4
+SN, RN              5.8, 6.1
+SUMP, SUMN          5.6, 5.6
+BIT0 to BIT7        24.0 to 65.4
+=================== ================
+
+The ss_cold failure is an open item. After the decision the low output falls
+only through the pair into the continuous tail, and at code 0, once it is below
+the trim sum's level, SUMP and every slice node fall with it. Their wiring, most
+of it in the slice array, slows that fall.

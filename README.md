@@ -64,12 +64,13 @@ whole run.
 
 The comparator is now drawn (`layout/comparator.tcl`). Its sign-off run finds
 no DRC violation in the kit's KLayout deck or Magic's full rules, an LVS match,
-13,950 um² of area and 885 fF of wiring, and its decide bench on the extracted
+14,709 um² of area and 1,049 fF of wiring, and its decide bench on the extracted
 netlist gives no errors at tt and ff_hot and stops at ss_cold, where the low
 output is too slow (see `signoff/pending`). The front end now simulates the
-extracted comparators, and only its noise bench (tt, 27 C: 0.900 mV against
-1.078 mV on the schematic) and its power bench (tt: 38.4 uW, 2.8 CPU minutes)
-have run on them. The other figures in the table
+extracted comparators, and only its noise bench (tt, 27 C: 0.914 mV against
+1.078 mV on the schematic, 1.5 CPU minutes for its three temperatures) and its
+power bench (tt: 38.4 uW, 2.8 CPU minutes, on the layout before the bit
+switches moved beside the cascodes) have run on them. The other figures in the table
 are from the schematic. The decide row on the extracted layout took 8.2 CPU
 minutes in all with `-j 2`, the ss_cold run stopping early.
 
