@@ -156,9 +156,9 @@ proc spine {net x channels} {
     lappend ::spines [list $net $x $channels]
 }
 
-# a vertical m4 link from a terminal down to its net's track in a channel
-# below, which passes over the rows and channels between them; nets in raised
-# leave their devices this way rather than by a stub
+# a vertical m4 link from a terminal or a track down to its net's track in a
+# channel below, over the rows and channels between them; nets in raised leave
+# their devices this way rather than by a stub
 set risers {}
 set raised {}
 proc riser {net x y channel} {
@@ -235,8 +235,8 @@ proc drop {model w row} {
     expr {[ceiling $row] - $w / 2.0 - $shift}
 }
 
-# spines: the drain, output and trim sums as short mirrored links beside the
-# pair, supplies and biases in the outer margins
+# spines: the drains and outputs as short mirrored links beside the pair,
+# supplies and biases in the outer margins
 set spine_x {DP -5.62 DN 5.62 SN -3.25 RN 3.25
              VDD -52.6 VSS 52.6 CLKC -53.3 NB 53.3 PB 54.0 VBC 54.7}
 array set sx $spine_x
@@ -394,13 +394,10 @@ mos cascode_n nfet_01v8 2 0.5 2 down 7.3 [drop nfet_01v8 2 pair_low] VBC {SUMN D
 
 # bit switches in two mirrored groups beside the cascodes, so that the trim
 # sums stay short local nets; the bit nets and the switch gates come up on m4
-# from the channels below, because the bit nets carry their slice current at
-# all times and their wiring matters far less
+# from the channels below
 for {set k 0} {$k < 8} {incr k} {
     lappend raised BIT$k
     set channels_down(BIT$k) c0
-}
-for {set k 0} {$k < 8} {incr k} {
     set xs [expr {-9.95 - $k * 1.5}]
     set y [drop nfet_01v8 0.42 pair_low]
     mos steer_p$k nfet_01v8 0.42 0.15 1 down $xs $y TB$k [list SUMP BIT$k] c3 c3b
