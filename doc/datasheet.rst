@@ -173,8 +173,8 @@ decide, tt                            0 errors; thresholds -48.4, +1.6 and
 decide, ff_hot                        0 errors; thresholds -43.6, +1.4 and
                                       +41.6 mV
 decide, ss_cold                       no value: at code 0 the staircase is
-                                      clean down to 64 mV below the threshold,
-                                      and at the first step above it (-56 mV)
+                                      clean up to -64 mV, and at the first
+                                      step above the threshold (-56 mV)
                                       SN reads 0.421 V 45 ns after CLKC,
                                       against 0.324 V
 planted fault (bit 0 drawn as dummy)  caught by LVS

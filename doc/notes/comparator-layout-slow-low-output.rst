@@ -3,8 +3,8 @@ Drawn comparator misses its decisions at ss_cold
 
 The decide bench on the drawn comparator gives no errors at tt and ff_hot but
 stops at ss_cold at code 0. In the first drawn comparator the low output RN
-read 0.298 V 45 ns after CLKC rose with the inputs 160 mV below the threshold,
-and 0.325 V at 88 mV below, against the bench's 0.2 VDD (0.324 V). The
+read 0.298 V 45 ns after CLKC rose at an input difference of -160 mV, and
+0.325 V at -88 mV, against the bench's 0.2 VDD (0.324 V). The
 schematic reads 0.180 V and at most 0.244 V on the same staircase.
 
 After the latch has resolved, the low output falls only through the input
@@ -35,20 +35,20 @@ SN, DP, SUMP and BIT*   163.5           167.3
 to other nets
 ======================= =============== =============
 
-With these, the coarse staircase at code 0 is clean down to 64 mV below the
-threshold (RN 0.257 V at 160 mV and 0.311 V at 64 mV), and the run now stops
-at the first step above the threshold (-56 mV), where SN reads 0.421 V. The
-waveform of that period shows the latch resolving about 28 ns after CLKC, and
-SN, DP, SUMP and every BIT node then falling together from about 0.48 V, by
-6 mV/ns at the read. The bit nets' wiring to VS and VSS (about 125 fF, most of
-it in the slice array) dominates that load. With the
-wiring on DP, DN, SN, RN, SUMP and SUMN removed from this extraction the step
-reads 0.337 V, with the wiring on BIT0 to BIT7 removed 0.364 V, and only with
-both removed does the bench pass, with the schematic's thresholds (-66.9, +0.6
-and +66.6 mV). Shorter drain, output and trim sum wiring alone cannot meet the
-bench at ss_cold. The slice nodes' wiring in the array must fall to a small
-part of its present value as well, or the low side needs more pull-down after
-the decision, which is a change of the circuit.
+With these, the coarse staircase at code 0 is clean from -160 mV up to -64 mV,
+its last step below the threshold (RN 0.257 and 0.311 V), and the run now
+stops at the first step above the threshold (-56 mV), where SN reads 0.421 V.
+The waveform of that period shows the latch resolving about 25 ns after CLKC,
+and SN, DP, SUMP and every BIT node then falling together from about 0.48 V,
+by 6 mV/ns at the read. The bit nets' wiring to VS and VSS (about 125 fF, most
+of it in the slice array) dominates that load. With the wiring on DP, DN, SN,
+RN, SUMP and SUMN removed from this extraction the step reads 0.337 V, with the
+wiring on BIT0 to BIT7 removed 0.364 V, and only with both removed does the
+bench pass, with the schematic's thresholds (-66.9, +0.6 and +66.6 mV).
+Shorter drain, output and trim sum wiring alone cannot meet the bench at
+ss_cold. The slice nodes' wiring in the array must fall to a small part of its
+present value as well, or the low side needs more pull-down after the
+decision, which is a change of the circuit.
 
 The figures come from the decide bench of `signoff run
 signoff/comparator.toml` at ss_cold, from `signoff sim ... --schematic`, from
