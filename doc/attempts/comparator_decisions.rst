@@ -1,0 +1,65 @@
+Comparator decisions on the drawn comparator
+============================================
+
+The comparator configuration asks for no wrong or missing decision of the
+drawn comparator alone, 5 mV beyond its own threshold on either side at trim
+words 0, 128 and 255, each resolved before the clock falls. The decide bench
+finds the threshold with a coarse and a fine staircase and needs each output
+below 0.2 VDD or above 0.8 VDD 45 ns after CLKC rises. The schematic meets it
+at tt, ss_cold and ff_hot.
+
+Once the latch has resolved, the low output falls only through the input
+pair into the continuous tail and the slice current. At ss_cold, with 0.8 uA
+or so in the tail and the slices, the wiring that the layout adds to the
+drain, the output, the trim sum and the bit nets on the low side sets how
+far that output has fallen at the read.
+
+Attempt 1
+---------
+
+Design: the first drawn comparator, drains and outputs carried to spines in
+the outer margins (25 to 27 fF on DP and DN, 19 fF on SN and RN).
+
+Run: ``signoff run signoff/comparator.toml`` (extracted layout).
+
+The bench failed at all three corners. At tt and code 0, 148 mV below the
+threshold, RN read 0.36 V at the read.
+
+Attempt 2
+---------
+
+Design: drains, outputs and trim sums on short mirrored links beside the pair
+(11.6 fF on DN, 6.1 fF on RN, 30 fF on each trim sum).
+
+Run: ``signoff run signoff/comparator.toml`` (extracted layout).
+
+tt and ff_hot gave 0 errors. At ss_cold and code 0, RN read 0.325 V at
+-88 mV against 0.324 V, and the staircase stopped.
+
+Attempt 3
+---------
+
+Design: the bit switches gathered beside the cascodes, so each trim sum is a
+5.6 fF local track, and the bit nets run from the slice array on metal 4.
+
+Run: ``signoff run signoff/comparator.toml`` (extracted layout), and the
+bench's deck at ss_cold with parts of the extracted wiring removed.
+
+tt and ff_hot gave 0 errors. At ss_cold the coarse staircase at code 0 is
+clean up to -64 mV and stops at -56 mV, the first step above the threshold,
+where SN reads 0.421 V. At code 0 every bit is steered to SUMP, so SUMP and
+all eight bit nets (about 125 fF of wiring, most of it inside the slice
+array) fall with DP and SN once SN is below the trim sum's level. Removing
+the wiring of the drains, outputs and trim sums gives 0.337 V, removing the
+bit nets' wiring 0.364 V, and only removing both passes.
+
+What the attempts show
+----------------------
+
+Shorter wiring alone cannot meet the read at ss_cold while the low side is
+discharged by the tail and slice currents alone, because the slice nodes
+that follow the low drain are part of the trim array. A circuit change is
+needed: a clocked pull-down on each output once the latch has resolved, or a
+cascode that cuts the trim sum off from a drain that falls below it. Either
+changes the comparator's offset, kickback and noise, and the layout, so the
+row stays open with these figures.
