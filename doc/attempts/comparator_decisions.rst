@@ -9,10 +9,10 @@ below 0.2 VDD or above 0.8 VDD 45 ns after CLKC rises. The schematic meets it
 at tt, ss_cold and ff_hot.
 
 Once the latch has resolved, the low output falls only through the input
-pair into the continuous tail and the slice current. At ss_cold, with 0.8 uA
-or so in the tail and the slices, the wiring that the layout adds to the
-drain, the output, the trim sum and the bit nets on the low side sets how
-far that output has fallen at the read.
+pair into the continuous tail (2.13 uA at tt) and the slice current. At
+ss_cold the wiring that the layout adds to the drain, the output, the trim
+sum and the bit nets on the low side sets how far that output has fallen at
+the read.
 
 Attempt 1
 ---------
