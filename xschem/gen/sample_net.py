@@ -1,8 +1,10 @@
 from sheet import NFET, NFET_LVT, PFET, PFET_LVT, Sheet, target
 
 CS = 15.6  # um, square MIM
-RESET_N = (1.0, 0.15)
-RESET_P = (1.0, 0.35)
+# the top reset is sized for a supply step, which the bottom plate preset to VDD
+# carries onto one top only; at W 1 its return left 3 mV between the tops at release
+RESET_N = (2.0, 0.15)
+RESET_P = (2.0, 0.35)
 MUX_N = (1.0, 0.15)
 MUX_P = (1.0, 0.35)
 TRACK_MAIN_N = 1.0
