@@ -82,13 +82,15 @@ def trim_bias(path):
     s.mos(PFET, "VBT", "KICK_T", "VDD", "VDD", 1, 1, 1, "brings the slice gates up, 10 to 40 ua", "M47")
 
     # vbc
-    s.mos(PFET, "VBC", "VP", "VDD", "VDD", 4, 4, 2, "half i_n", "M14")
-    s.mos(NFET, "VBC", "VBC", "STACK", "VSS", 4, 0.5, 1, "tracks the cascode vgs", "M15")
-    s.mos(NFET, "STACK", "STACK", "VSS", "VSS", 2, 1, 1, "sets the cascode source margin", "M16")
+    # the stack runs at eight times the unit density's current so that the cascode
+    # gates' drain kicks settle within a few periods instead of pumping VBC for microseconds
+    s.mos(PFET, "VBC", "VP", "VDD", "VDD", 32, 4, 16, "four i_n", "M14")
+    s.mos(NFET, "VBC", "VBC", "STACK", "VSS", 32, 0.5, 8, "tracks the cascode vgs", "M15")
+    s.mos(NFET, "STACK", "STACK", "VSS", "VSS", 16, 1, 8, "sets the cascode source margin", "M16")
 
     # vbc start-up drive
-    s.mos(PFET, "CASC", "VP", "VDD", "VDD", 2, 4, 1, "half the vbc current", "M50")
-    s.mos(NFET, "CASC", "STACK", "VSS", "VSS", 2, 1.7, 1, "m16 at l 1.7, so 0.85 of half its current", "M51")
+    s.mos(PFET, "CASC", "VP", "VDD", "VDD", 2, 4, 1, "half of one stack finger's current", "M50")
+    s.mos(NFET, "CASC", "STACK", "VSS", "VSS", 2, 1.7, 1, "one finger of m16 at l 1.7, so 0.85 of half its current", "M51")
     nand(s, "KICK_C", "CASC", "UP", "KC", "drive on while vbc is short and the core runs",
          ["M53", "M54", "M55", "M56"])
     s.mos(PFET, "VBC", "KICK_C", "VDD", "VDD", 0.42, 2, 1, "brings the cascode gates up", "M57")
