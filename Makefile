@@ -64,6 +64,10 @@ review: all
 	signoff sim review/pastrit_review.toml edge_waveform --corner ss_cold
 	signoff sim review/pastrit_review.toml warmup --corner tt
 	signoff sim review/pastrit_review.toml warmup --corner ss_cold
+	signoff sim review/pastrit_review.toml bias_probe --corner tt
+	signoff sim review/pastrit_review.toml bias_probe --corner ss_cold
+	signoff sim review/pastrit_review.toml supply_slot --corner ss_cold
+	signoff sim review/pastrit_review.toml supply_trace --corner ss_cold
 
 # trimmed drift over mismatch, at the four extremes of temperature and supply
 drift-mismatch: all
