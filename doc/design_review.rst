@@ -83,12 +83,9 @@ repeated since unless a figure names a later run.
      - Top reset gates sized for Cs plus the buses within the reset window.
      - ``make review``: previous_symbol at ss_cold, threshold after a -30 mV
        and after a +30 mV symbol.
-     - Met for comparator A after the comparator revision: 0.078 mV against
-       0.2 mV (ss_cold, schematic, previous_symbol on its deck before the
-       held slot was mended). The first circuit gave 2.69 mV. Comparator B
-       has no valid figure yet, because that deck searched B's held slot
-       instead of holding it, and the mended deck has not been run on the
-       revised comparator. See R26 for the cause that was removed.
+     - Met for both comparators: 0.02 mV against 0.2 mV (previous_symbol,
+       ss_cold, schematic, with the top reset at W 2). The first circuit gave
+       2.69 mV. See R26 for the cause that was removed.
    * - R6
      - INVALID misses a comparator that never decides.
      - serious
@@ -238,9 +235,11 @@ repeated since unless a figure names a later run.
        corners; ``make review`` edge_waveform at tt and ss_cold and
        decision_time at ss_cold.
      - Met for common_mode_shift (1.59 mV at tt, 2.48 mV at ss_cold, 1.59 mV
-       at ff_hot) and trimmed_drift (3.75 mV at worst); supply_step_shift
-       is met at tt (1.88 mV) and missed at ss_cold (6.38 mV), a shift that
-       does not depend on where the step lands (whole run, schematic). At the
+       at ff_hot) and trimmed_drift (3.75 mV at worst). supply_step_shift
+       was missed at ss_cold (6.38 mV in the whole run), because the return
+       of the step was carried into the next sample through the top reset.
+       With the top reset at W 2 it is met, 1.78 mV at tt and 2.67 mV at
+       ss_cold (supply_step, schematic). At the
        100th edge the tail node moves 2.4 mV (tt) and 3.3 mV (ss_cold) in
        the first 1.5 ns, and decisions come 12 to 18 ns after the edge
        (edge_waveform). Decision time with 5 mV of overdrive at ss_cold is

@@ -23,11 +23,17 @@ released 39 ns later. During a train of steps the bias_probe review run read
 -3.2 to -3.4 mV between the tops of the network about to be compared, against
 0.1 mV without the step.
 
+The supply_trace review run lands one step in one comparison and reads the
+buses at every rising clock edge. The sample after the step read 3.29 mV
+lower than the sample two periods before it.
+
 The top reset devices are now W 2 on both sides. In the same transient the
-tops are released 0.00 mV apart, bias_probe reads them within 0.04 mV of their
-level without the step, and supply_slot moves the next slot by 0.09 mV after
-comparator A's step and 0.38 mV after comparator B's. Comparator B's own
-slot still moves 1.31 mV, which is taken within the comparison.
+tops are released 0.00 mV apart, supply_trace reads the sample after the step
+0.10 mV low, bias_probe reads the tops within 0.04 mV of their level without
+the step, and supply_slot moves the next slot by 0.09 mV after comparator A's
+step and 0.38 mV after comparator B's. Comparator B's own slot still moves
+1.31 mV, which is taken within the comparison. The previous_symbol review run
+at ss_cold gives 0.02 mV for both comparators with the wider reset.
 
 All figures come from the schematic at ss_cold (signoff sim of the review
 decks, and one transient of the front end run directly in ngspice).
