@@ -32,3 +32,7 @@ so it is within 0.05 mV of its clocked level after 1.5 us. Its clocked level
 is still 1.7 mV above the operating point, because the drain kicks still add
 net charge in every period, but the stack now holds that to a fixed offset
 rather than a slow climb.
+
+Within one period VBC ripples by 6.4 mV peak to peak at tt and 6.8 mV at
+ss_cold with the drain kicks, VBT by 0.37 and 0.24 mV, and VBN by 0.002 and
+0.003 mV, so the VBN ripple seen before the comparator revision is gone.
