@@ -92,8 +92,9 @@ ss_cold with 0.33 mV to spare. At tt and ff_hot comparator B also moves most
 for the earliest landing (1.78 and 1.88 mV at 2.5 ns). Each run took 24 to 37
 minutes, against the 10-minute cap of a CI run.
 
-Power at tt rose from 35.0 to 36.5 uW (power bench, schematic). At ss_cold
-bias_startup gives 3.78 us (3.07 before) and bias_loop_stability 83.7 degrees
+Power at tt rose from 35.0 to 36.5 uW (power bench, schematic).
+bias_startup gives 3.22, 3.78 and 2.61 us at tt, ss_cold and ff_hot (2.60,
+3.07 and 2.01 before), and bias_loop_stability 82.1, 83.7 and 79.3 degrees
 (startup and stability benches, schematic).
 
 Next: find what makes comparator B follow a step that lands early in its
