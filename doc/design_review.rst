@@ -252,11 +252,12 @@ repeated since unless a figure names a later run.
        after four periods at the centre. The drift bench clocks for 2 us
        before its thresholds.
      - ``make review`` warmup at tt and ss_cold.
-     - Met at tt: the thresholds at 0.5 us, in the benches' staircase and
-       after 10 us agree within 0.07 mV. Missed at ss_cold: comparator B
-       reads -14.50 mV at 0.5 us and -15.00 mV from 2 us on, against
-       0.2 mV. The run was made on the first comparator, before the
-       comparator and bias revision, and has not been repeated.
+     - Met. At ss_cold, with the revised comparator, the top reset at W 2
+       and the VBC stack at four times i_n, the thresholds at 0.5 us, in the
+       benches' staircase and after 10 us agree within 0.03 mV (codes 154
+       and 100). On the first comparator ss_cold missed by 0.5 mV for
+       comparator B. The tt run (0.07 mV) was made on the first comparator
+       and has not been repeated.
    * - R15
      - The slice current flows through the drain precharge devices in reset,
        so the drains start 5.7 mV apart at code 144.

@@ -30,3 +30,8 @@ against their targets, clocks for 20 periods (2 us) before its staircase.
 
 The figures come from the warmup review run on the schematic at tt and
 ss_cold (signoff sim).
+
+With the revised comparator, the top reset at W 2 and the VBC stack at four
+times i_n, the warmup review run at ss_cold (codes 154 and 100) gives
+thresholds that agree within 0.03 mV at 0.5 us, in the benches' staircase,
+after 2 us and after 10 us of clocking.
