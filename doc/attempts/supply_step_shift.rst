@@ -97,6 +97,11 @@ bias_startup gives 3.22, 3.78 and 2.61 us at tt, ss_cold and ff_hot (2.60,
 3.07 and 2.01 before), and bias_loop_stability 82.1, 83.7 and 79.3 degrees
 (startup and stability benches, schematic).
 
+The common_mode bench at ss_cold gives 2.72 mV with this design (2.48 mV in
+the whole run at commit adf7422), and 2.77 mV with the former VBC stack and
+the wider top reset, so the VBC change does not cause the rise. Whether the
+top reset does was not isolated.
+
 Next: find what makes comparator B follow a step that lands early in its
 integration, which is within the comparator, and judge the row on the extracted
 comparators once they are drawn.
