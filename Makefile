@@ -92,6 +92,10 @@ review: all
 	  --corner ss_cold_high_supply,ff_hot_low_supply,ss_cold_rc_low,ff_hot_rc_high
 	signoff sim review/front_end_corners.toml offset noise \
 	  --corner ss_cold_high_supply,ff_hot_low_supply,ss_cold_rc_low,ff_hot_rc_high --samples 0
+	signoff sim review/pastrit_review.toml bias_probe --corner tt
+	signoff sim review/pastrit_review.toml bias_probe --corner ss_cold
+	signoff sim review/pastrit_review.toml supply_slot --corner ss_cold
+	signoff sim review/pastrit_review.toml supply_trace --corner ss_cold
 
 # trimmed drift over mismatch, at the four extremes of temperature and supply
 drift-mismatch: all
