@@ -64,3 +64,24 @@ ss_cold. The movement still grows with the trim word, about 9 % of the
 injection at ss_cold. Its cause was not isolated; the body effect on the
 pair's slope factor as its source follows the common mode is one candidate.
 The row asks for the extracted comparators, which are not drawn yet.
+
+Attempt 3
+---------
+
+Design: the drawn comparator (extracted, capacitance only), the top reset
+devices of both sampling networks at W 2 and the VBC stack at four times the
+core current.
+
+Run: ``signoff sim signoff/pastrit.toml common_mode --corner ss_cold``
+(extracted comparators), with the threshold search over +-8 mV in six steps
+(0.25 mV).
+
+At ss_cold the thresholds moved by 1.0 and 0.0 mV at a -200 mV shift and by
+-3.25 and +2.75 mV at +200 mV, so the row gave 3.25 mV and is missed. Both
+comparators move toward mid-code at the higher common mode, so the injected
+part of the trim shrinks by about a tenth, as on the schematic, where the
+same run gave 2.72 mV after the sampling network and bias changes. alpha_p -
+alpha_n was 0.04 %, and the buses settled onto the tops within 0.07 mV, so
+the sampling networks are not the cause. The tail current rising with its
+drain voltage as the common mode rises would shrink the injection this way,
+and a longer tail source is the candidate.
