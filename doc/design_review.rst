@@ -345,9 +345,10 @@ Crossed corners of the trim bias
 The trim bias was run outside CI at four corners that cross supply, temperature
 and the resistor and capacitor corner against the process, with both
 comparators as its load: the startup and stability benches of
-``review/trim_bias_corners.toml`` (``signoff sim``, schematic, commit d1cc44c,
-with the supply detector in the ready path). Times are in microseconds, and the ready times are
-counted from the end of each ramp.
+``review/trim_bias_corners.toml`` (``signoff sim``, schematic, after the
+supply detector in the ready path and the cascode bias at four times the core
+current). Times are in microseconds, and the ready times are counted from the
+end of each ramp.
 
 .. list-table::
    :header-rows: 1
@@ -359,34 +360,84 @@ counted from the end of each ramp.
      - ready_before_settled
      - phase margin (deg)
    * - ss, 1.98 V, -40 C, R and C high
-     - 2.81
-     - 7.61
+     - 3.58
+     - 7.68
      - -16.5
      - 1
      - 83.5
    * - ff, 1.62 V, 125 C, R and C low
-     - 2.14
-     - 4.54
+     - 2.82
+     - 5.02
      - -2.55
      - 0
      - 79.5
    * - ss, 1.62 V, -40 C, R and C low
-     - 2.54
-     - 5.44
+     - 3.15
+     - 5.85
      - -0.97
      - 0
      - 82.1
    * - ff, 1.98 V, 125 C, R and C high
-     - 2.70
-     - 5.98
+     - 3.39
+     - 6.09
      - -18.9
      - 0
      - 80.7
 
 bias_startup (10 us) and bias_loop_stability (45 degrees) hold at every
-crossed corner. At ss with 1.98 V and -40 C, READY rises on the 100 us ramp at
-1.65 V, 0.45 us before the tail and slice currents come within 5 % of their
-final values at 1.66 V. On the ramp the currents keep rising with the supply,
-so with a final supply of 1.98 V they settle above 1.62 V, and a supply
-detector whose trip point must stay below 1.62 V cannot wait for them. The
+crossed corner. At ss with 1.98 V and -40 C, READY rises on the 100 us ramp
+before the tail and slice currents come within 5 % of their final values
+(0.45 us before, at 1.65 V against 1.66 V, in the run before the cascode bias
+change). On the ramp the currents keep rising with the supply, so with a
+final supply of 1.98 V they settle above 1.62 V, and a supply detector whose
+trip point must stay below 1.62 V cannot wait for them. The
 ready_after_settling row is met at the three locked corners.
+
+Crossed corners of the comparator and the front end
+---------------------------------------------------
+
+The drawn comparator alone (decide bench, ``review/comparator_corners.toml``,
+extracted layout) and the front end on its shortest benches (offset at
+mid-code without mismatch and the noise estimate at -40, 27 and 125 C,
+``review/front_end_corners.toml``, extracted comparators) ran at the same four
+corners with ``signoff sim``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - decide errors
+     - thresholds at codes 0, 128, 255 (mV)
+     - offset A, B (mV)
+     - worst noise (mV)
+   * - ss, 1.98 V, -40 C, R and C high
+     - no value
+     - stopped at code 0
+     - 2.5, 2.5
+     - 1.05
+   * - ff, 1.62 V, 125 C, R and C low
+     - 0
+     - -46.4, 0.9, 44.4
+     - 1.5, 1.5
+     - 1.19
+   * - ss, 1.62 V, -40 C, R and C low
+     - 0
+     - -55.9, 2.1, 53.4
+     - 2.5, 2.5
+     - 1.11
+   * - ff, 1.98 V, 125 C, R and C high
+     - no value
+     - stopped at code 0
+     - 1.5, 1.5
+     - 1.14
+
+The decide bench stops at code 0 at two crossed corners, on the first step of
+its coarse staircase with no clean decision (-96 mV at ss and 1.98 V, -160 mV
+at ff with R and C high). This is the slow fall of the low output that stops
+it at ss_cold (comparator_decisions), here with the higher supply's 0.2 VDD
+read level or the higher capacitance. The untrimmed thresholds at mid-code,
+1.5 to 2.5 mV with the offset bench's 1 mV steps and no mismatch, and the
+decide bench's +0.9 to +2.1 mV at code 128, show a systematic offset of the
+drawn comparator of a few millivolts. The extraction gives about 167 fF of
+wiring on the SN, DP, SUMP and bit-net side against 20 fF on the other, which
+is the likely source. The noise row holds at every crossed corner.
