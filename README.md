@@ -111,7 +111,13 @@ of `signoff/pastrit.toml`. `signoff/comparator.toml` (kind analog, with
 `signoff/comparator.limits.toml`) judges the comparator alone: zero errors in
 the kit's KLayout DRC deck and in Magic's full rules, an LVS match against the
 schematic, and the decide bench on the extracted netlist. The front end of
-`signoff/pastrit.toml` simulates the same extracted comparators. Each
+`signoff/pastrit.toml` simulates the same extracted comparators. The netlist
+both configurations simulate is Magic's capacitance extraction with the
+parallel units of the slice array and the pair merged back into the
+schematic's multi-finger devices (`pastrit/merge.py`, named by the `extracted`
+key), because one device a unit made a decide run take about 30 CPU minutes a
+corner; signoff checks that it matches the schematic and holds Magic's
+capacitance. Each
 configuration's last line is its verdict. Only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`, a row each with its reason, and SIGNOFF FAIL fails CI.
