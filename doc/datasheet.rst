@@ -64,7 +64,8 @@ INVALID = (QA and QA_N) or (QB and QB_N) or not DEC_A or not DEC_B or not
 READY, and it forces both trit outputs low. Either comparator may hold the
 positive threshold.
 
-READY comes from the trim bias. It rises 3 to 6 us after the core current is
+READY comes from the trim bias. It rises 3.7 to 8.6 us after a 1 us supply
+ramp (ff_hot to ss_cold, startup bench, schematic), once the core current is
 present, both the slice gate bias VBT and the cascode bias VBC carry at least
 0.85 of their final currents, and the supply is above the trip point of the
 bias's supply detector (1.51 to 1.53 V over the corners). It falls at once
@@ -159,8 +160,8 @@ in the schematic (``pastrit/merge.py``). Merging keeps each bit's single
 mismatch draw over its whole area and makes the comparator simulate about five
 times faster than with one device a unit.
 
-The sign-off run of ``signoff/comparator.toml`` on the drawn comparator gives
-these results, extracted layout. Thresholds are at the comparator's inputs.
+The sign-off run of ``signoff/comparator.toml`` on the drawn comparator, in
+the clean-clone run of commit 4b75c4d, gives these results, extracted layout. Thresholds are at the comparator's inputs.
 
 ===================================== ========================================
 Check                                 Result

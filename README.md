@@ -24,58 +24,52 @@ to 125 C. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-Figures from the last whole run, a clean clone of commit d6425a8 running
+Figures from the last whole run, a clean clone of commit 4b75c4d running
 `.ci/run` (`signoff run` on `signoff/pastrit.toml` and
-`signoff/comparator.toml`, signoff 1.6c), on the schematic: every cell is
-transistors with estimated wire loads, and no layout is drawn or extracted
-yet. Each cell is the worst value over that corner's conditions (temperature
-and supply where the row sets them). Rows marked open are listed in
-`signoff/pending`. After the supply detector was added to the trim bias, the
-startup, stability and power_up benches at the three corners and the power
-bench at tt were run again with `signoff sim`, and their rows show those runs.
-Energy per trit at ss_cold and ff_hot and every other row are still from the
-whole run.
+`signoff/comparator.toml`, signoff 1.6c). The comparators are simulated from
+their extracted layout (Magic, capacitance only) and every other cell from its
+schematic, in transistors. Each cell is the worst value over that corner's
+conditions (temperature and supply where the row sets them). Rows marked open
+are listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | decode_typical, trit errors | at most 0 | 0 | | | met |
 | decode, trit errors | at most 0 | 0 | 0 | 0 | met |
 | decode_symbols | at least 100 | 100 | 100 | 100 | met |
-| common_mode_shift (mV) | at most 3 | 1.59 | 2.48 | 1.59 | met on the schematic, layout not drawn |
-| supply_step_shift (mV) | at most 3 | 1.88 | 6.38 | 1.83 | open |
-| offset_sigma_a, 30 samples (mV) | at most 8 | 3.47 | | | met |
-| offset_sigma_b, 30 samples (mV) | at most 8 | 3.42 | | | met |
-| trim_reach_positive (mV) | at least 50 | 68.3 | 77.1 | 62.1 | met |
-| trim_reach_negative (mV) | at least 50 | 68.0 | 77.1 | 61.8 | met |
-| trimmed_drift (mV) | at most 8 | 3.38 | 3.13 | 3.75 | met |
-| input_noise, .noise estimate (mV) | at most 1.5 | 1.29 | 1.24 | 1.34 | met |
-| power (uW) | at most 50 | 36.8 | | | met |
-| energy_per_trit, stretch (pJ) | at most 2 | 3.68 | 2.46 | 6.54 | missed, gates nothing |
-| bias_startup (us) | at most 10 | 2.63 | 3.09 | 2.11 | met |
+| common_mode_shift (mV) | at most 3 | 1.25 | 3.25 | 1.88 | open, missed at ss_cold |
+| supply_step_shift (mV) | at most 3 | 1.69 | 2.25 | 0.38 | met |
+| offset_sigma_a, 30 samples (mV) | at most 8 | 4.50 | | | met |
+| offset_sigma_b, 30 samples (mV) | at most 8 | 4.74 | | | met |
+| trim_reach_positive (mV) | at least 50 | 58.3 | 66.8 | 53.9 | met |
+| trim_reach_negative (mV) | at least 50 | 61.2 | 70.3 | 56.0 | met |
+| trimmed_drift (mV) | at most 8 | 7.13 | 5.25 | 3.00 | met |
+| input_noise, .noise estimate (mV) | at most 1.5 | 1.12 | 1.09 | 1.15 | met |
+| power (uW) | at most 50 | 42.1 | | | met |
+| energy_per_trit, stretch (pJ) | at most 2 | 4.21 | 2.90 | 8.01 | missed, gates nothing |
+| bias_startup (us) | at most 10 | 3.26 | 3.83 | 2.61 | met |
 | bias_loop_stability (deg) | at least 45 | 82.1 | 83.7 | 79.3 | met |
 | logic_reset, unknown outputs | at most 0 | 0 | | | met |
 | power_up_early_trits (own row) | at most 0 | 0 | 0 | 0 | met |
 | ready_after_settling (own row) | at most 0 | 0 | 0 | 0 | met |
-| comparator_decisions (comparator.toml) | at most 0 | 0 | 0 | 0 | met on the schematic |
-| comparator_decisions, extracted layout | at most 0 | 0 | no value | 0 | open, missed at ss_cold |
+| comparator_decisions (comparator.toml) | at most 0 | 0 | no value | 0 | open, missed at ss_cold |
 | model_agreement, model_trit_error_rate | | | | | not built |
 | trim_logic, trim_logic_dies | | | | | not built |
 | flow_violations, flow_slack_slow, flow_slack_fast | | | | | not built |
 
-The comparator is now drawn (`layout/comparator.tcl`). Its sign-off run finds
-no DRC violation in the kit's KLayout deck or Magic's full rules, an LVS match,
-14,709 um² of area and 1,049 fF of wiring, and its decide bench on the extracted
-netlist gives no errors at tt and ff_hot and stops at ss_cold, where the low
-output is too slow (see `signoff/pending`). The front end now simulates the
-extracted comparators, and only its noise bench (tt, 27 C: 0.914 mV against
-1.078 mV on the schematic, 1.5 CPU minutes for its three temperatures) and its
-power bench (tt: 38.4 uW, 2.8 CPU minutes, on the layout before the bit
-switches moved beside the cascodes) have run on them. The other figures in the table
-are from the schematic. The decide row on the extracted layout took 8.2 CPU
-minutes in all with `-j 2`, the ss_cold run stopping early.
+The comparator's own sign-off finds no DRC violation in the kit's KLayout deck
+or in Magic's full rules and an LVS match, and the planted layout fault (bit 0
+of the slice array drawn as a dummy) is caught by LVS. Its decide bench gives
+thresholds of -48.4, +1.6 and +46.1 mV at codes 0, 128 and 255 at tt and
+-43.6, +1.4 and +41.6 mV at ff_hot, at the comparator's inputs, and stops at
+ss_cold at code 0 (-56 mV), where the low output has not fallen below 0.2 VDD
+45 ns after CLKC rises. The trimmed drift at tt, -40 C and 1.62 V comes from
+comparator B (-22.1 mV against its -15 mV target) while comparator A moves
+0.6 mV, and both comparators read +1.4 to +1.6 mV at mid-code, so the drawn
+comparator carries a systematic offset that moves with temperature.
 
-The trim words found by the pattern bench were 157 and 97 at tt, 155 and 99
-at ss_cold, and 158 and 96 at ff_hot (comparator A for +15 mV, comparator B
+The trim words found by the pattern bench were 159 and 95 at tt, 159 and 101
+at ss_cold, and 163 and 95 at ff_hot (comparator A for +15 mV, comparator B
 for -15 mV). The planted start-up fault (the injector's gate drawn on the
 wrong start-up node) is caught by bias_startup at every corner. The noise
 figure is an estimate from .noise: the comparator's input-referred density
@@ -83,7 +77,9 @@ through the window of its integration time, plus the kT/C frozen across the
 sampling capacitors and the tracking noise on the buses. One of its operating
 points converged only through ngspice's transient fallback, which signoff
 notes. The power_up bench ends before READY rises, so it shows that no trit
-reads valid during the ramp, not that trits decode afterwards.
+reads valid during the ramp, not that trits decode afterwards, and its encoder
+runs in Icarus, which hides the registers' power-on state (see
+`signoff/pending`).
 
 ## Use
 
@@ -138,31 +134,37 @@ Measured in the clean-clone run above, on 8 cores with `signoff run`
 scheduling the runs in parallel and both configurations running side by
 side. A run is one corner, one temperature and supply point, or one mismatch
 sample. Run lengths are wall time from a run's first file to its last, with
-more runs than cores at the start, so they overstate each run's CPU time
-somewhat; the total CPU time is from `/usr/bin/time` around `.ci/run`.
+eight runs at a time, so they overstate each run's CPU time alone (a pattern
+run took about 10 CPU minutes and a supply_step run about 7.5 when run by
+itself); the total CPU time is from `/usr/bin/time` around `.ci/run`.
 
 | Bench | Runs | Longest run (min) | All runs (min) |
 |---|---|---|---|
-| pattern | 3 | 14.3 | 42.1 |
-| offset | 30 | 3.3 | 78.0 |
-| trim_range | 3 | 6.7 | 19.6 |
-| drift | 12 | 8.4 | 96.2 |
-| noise | 9 | 0.3 | 2.1 |
-| power | 3 | 2.3 | 6.7 |
-| common_mode | 3 | 27.9 | 82.0 |
-| supply_step | 3 | 34.2 | 98.8 |
-| startup | 3 | 0.1 | 0.3 |
-| power_up | 3 | 4.5 | 12.9 |
+| pattern | 3 | 17.5 | 51.9 |
+| offset | 30 | 1.9 | 52.6 |
+| trim_range | 3 | 6.2 | 17.9 |
+| drift | 12 | 5.2 | 54.0 |
+| noise | 9 | 0.5 | 3.6 |
+| power | 3 | 3.6 | 10.8 |
+| common_mode | 3 | 9.8 | 28.4 |
+| supply_step | 3 | 12.4 | 36.7 |
+| startup | 3 | 0.2 | 0.6 |
+| power_up | 3 | 7.8 | 23.2 |
 | stability | 3 | 0.0 | 0.1 |
 | logic_reset | 1 | 0.0 | 0.0 |
-| startup, planted fault | 5 | 8.1 | 8.3 |
-| decide (comparator.toml) | 3 | 6.3 | 18.5 |
-| decide (comparator.toml), extracted layout | 3 | 4.0 | 8.2 |
+| startup, planted fault | 6 | 0.1 | 0.3 |
+| decide (comparator.toml), extracted layout | 3 | 4.8 | 10.3 |
+| layout fault (comparator.toml) | 1 | 0.1 | 0.1 |
 
-The whole of `.ci/run` took 66.5 minutes of wall time and 443 CPU minutes,
-over the 200 CPU minutes planned, and the common_mode, supply_step and
-pattern runs are over the 10-minute cap. A machine with 2 cores would not
-finish within 2 hours. The budget is an open item in `signoff/pending`.
+The whole of `.ci/run` took 39.5 minutes of wall time and 273 CPU minutes,
+against 443 in the run before. The threshold staircases now run with a
+0.5 ns step and save only the latch outputs, the trim search takes one
+decision a bit, the common_mode and supply_step benches trim to +-28.5 mV
+alone, the searches take fewer steps, and the decide bench finds its
+thresholds in one transient a code. The run is still over the 200 CPU minutes
+planned, and the pattern and supply_step runs are over the 10-minute cap with
+eight runs at a time, so a machine with 2 cores would not finish within
+2 hours. The budget is an open item in `signoff/pending`.
 
 ## Layout of the repository
 
