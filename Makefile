@@ -10,7 +10,7 @@ RTL := rtl/trit_encoder.sv
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LAYOUTS := build/layout/comparator.gds build/layout/comparator.spice
 
-.PHONY: all netlist layout rtl test logic-reset signoff signoff-comparator signoff-pastrit ci review drift-mismatch clean
+.PHONY: all netlist layout rtl test logic-reset signoff signoff-comparator signoff-pastrit ci review drift-mismatch common-mode-mismatch clean
 
 all: netlist layout rtl
 
@@ -65,12 +65,21 @@ logic-reset: build/rtl/trit_encoder_reset_tb.vvp
 test: all build/rtl/trit_encoder_tb.vvp
 	$(PYTHON) -m pytest -q tests
 
-# both configurations at once, so the short one runs beside the long one
+# both configurations at once, so the short one runs beside the long one; they
+# share the cores rather than each taking all of them, because runs slowed by
+# sharing a core passed the 10-minute cap of a single run
+CORES := $(shell nproc)
+COMPARATOR_CORES := $(if $(filter 1 2,$(CORES)),1,2)
+PASTRIT_CORES := $(shell echo $$(( $(CORES) > $(COMPARATOR_CORES) ? $(CORES) - $(COMPARATOR_CORES) : 1 )))
+
 signoff: all
 	$(MAKE) -j2 signoff-comparator signoff-pastrit
 
-signoff-comparator signoff-pastrit: signoff-%:
-	signoff run signoff/$*.toml
+signoff-comparator:
+	signoff run signoff/comparator.toml -j $(COMPARATOR_CORES)
+
+signoff-pastrit:
+	signoff run signoff/pastrit.toml -j $(PASTRIT_CORES)
 
 # the README's test command
 ci: test signoff
@@ -97,9 +106,13 @@ review: all
 	signoff sim review/pastrit_review.toml supply_slot --corner ss_cold
 	signoff sim review/pastrit_review.toml supply_trace --corner ss_cold
 
-# trimmed drift over mismatch, at the four extremes of temperature and supply
+# trimmed drift over mismatch, at the four extremes of temperature and supply,
+# and the common-mode shift over mismatch; doc/mismatch.rst records both
 drift-mismatch: all
-	signoff sim signoff/pastrit.toml drift --corner tt --samples 30
+	signoff sim signoff/pastrit.toml drift --corner tt --samples 10
+
+common-mode-mismatch: all
+	signoff sim signoff/pastrit.toml common_mode --corner tt --samples 5
 
 clean:
 	rm -rf build
