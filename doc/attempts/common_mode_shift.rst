@@ -85,3 +85,39 @@ alpha_n was 0.04 %, and the buses settled onto the tops within 0.07 mV, so
 the sampling networks are not the cause. The tail current rising with its
 drain voltage as the common mode rises would shrink the injection this way,
 and a longer tail source is the candidate.
+
+Attempt 4
+---------
+
+Design: the tail source and its local diode at L 4 instead of L 1 at the same
+width, tried together with the output pull-downs of the comparator decisions'
+fourth attempt (not kept), with the new devices added by hand to the
+extracted netlist.
+
+Run: ``signoff sim signoff/pastrit.toml common_mode --corner ss_cold``, and the
+decide bench's deck at ss_cold cut to code 0 with the input common mode moved
+by -175, 0 and +175 mV, the bus range of the common_mode bench. The DC
+sweep of the tail current against the input common mode at ss_cold came from
+the same extracted netlist.
+
+====================================== ================= =================
+Figure (ss_cold, mV)                   tail at L 1       tail at L 4
+====================================== ================= =================
+front end, A at -200 / +200 mV         +3.25 / -3.25     +4.125 / -2.875
+front end, B at -200 / +200 mV         -3.0 / +1.75      -3.125 / +1.5
+shift_mv                               3.25              4.125
+comparator alone, code 0, at -175 /    -61.1 / -56.0 /   -56.6 / -53.6 /
+0 / +175 mV                            -53.0             -52.1
+====================================== ================= =================
+
+Without the pull-downs the comparator alone gave -61.4, -56.1 and -53.1 mV,
+so they do not move its threshold, but in the front end they moved the
+thresholds outward at -200 mV (+1.0 and 0.0 mV in the third attempt). The
+comparator's own movement is about 14 % of the injection over the bus range,
+and the tail's output conductance makes about half of it: the tail current
+rises 4.6 % from 0.8 to 1.0 V of input common mode at L 1 and 2.1 % at L 4.
+In the front end the longer tail made the row worse, so the larger part of
+the movement there comes from outside the comparator alone. The kick of one
+comparator, which carries the opposite trim, read by the other through the
+shared buses is the candidate, and it was not isolated. The tail stays at
+L 1, and the row stays at the third attempt's 3.25 mV.

@@ -53,6 +53,41 @@ array) fall with DP and SN once SN is below the trim sum's level. Removing
 the wiring of the drains, outputs and trim sums gives 0.337 V, removing the
 bit nets' wiring 0.364 V, and only removing both passes.
 
+Attempt 4
+---------
+
+Design: a decision detector (a NAND of SN and RN onto a net DONE, with weak
+PMOS pull-ups) and a two-device pull-down on each output, gated by DONE and by
+the other output, drawn beside the latch and mirrored about the pair's axis.
+The schematic meets the bench at ss_cold, with the low output at 0.003 to
+0.01 V at the read, and so does the earlier extraction with the ten devices
+added to its netlist without their wiring (thresholds -55.9, +2.1 and
++53.9 mV).
+
+Run: ``signoff run signoff/comparator.toml`` on the trial drawing (extracted
+layout), the bench's deck at ss_cold with one fixed difference and parts of
+the extracted wiring scaled, and ``signoff sim review/pastrit_review.toml
+previous_symbol --corner ss_cold`` (schematic).
+
+tt and ff_hot gave 0 errors. At ss_cold the coarse staircase at code 0 is
+clean from -160 mV (RN 0.157 V) to -120 mV (RN 0.289 V) and stops at
+-112 mV, where RN reads 0.335 V. DONE trips only once the low output is near
+0.45 V, about 40 ns after CLKC at -160 mV, against 25 ns in the schematic.
+The detector adds 5.3 and 5.8 fF of wiring to SN and RN, and DONE carries
+7.1 fF. At -112 mV, halving DONE's wiring gives 0.076 V. At -56 mV, removing
+DONE's wiring still leaves 0.438 V, and only halving the outputs' wiring as
+well gives 0.071 V.
+
+The pull-downs also carry the decision into the next comparison. The
+previous_symbol review run at ss_cold gives a threshold change of 0.47 and
+0.50 mV (comparators A and B) with them, against 0.03 and 0.02 mV without
+them and the budget's 0.2 mV. Isolating the trim sums from the drains after
+the decision (a PMOS switch between each cascode and its drain, gated by
+DONE) left 0.49 and 0.51 mV, and emptying the tail as well (an NMOS on TAIL
+gated by DONE) raised it to 1.36 and 1.33 mV. The deeper the low side is
+pulled, the larger the change, and the trim sums are not the path. The
+detector was therefore not merged.
+
 What the attempts show
 ----------------------
 
@@ -63,3 +98,10 @@ needed: a clocked pull-down on each output once the latch has resolved, or a
 cascode that cuts the trim sum off from a drain that falls below it. Either
 changes the comparator's offset, kickback and noise, and the layout, so the
 row stays open with these figures.
+
+Attempt 4 is such a pull-down. As drawn it trips too late at ss_cold, because
+the extracted latch resolves later than the schematic's and the detector's own
+wiring loads the outputs. It also leaves a previous-symbol change above its
+budget. The slow regeneration on the extracted outputs is what stops the
+bench, so the next step is less wiring and load on SN, RN, DP and DN near the latch,
+or stronger latch devices, rather than more devices on the outputs.
