@@ -109,10 +109,10 @@ review: all
 # trimmed drift over mismatch, at the four extremes of temperature and supply,
 # and the common-mode shift over mismatch; doc/mismatch.rst records both
 drift-mismatch: all
-	signoff sim signoff/pastrit.toml drift --corner tt --samples 10
+	signoff sim review/mismatch.toml drift
 
 common-mode-mismatch: all
-	signoff sim signoff/pastrit.toml common_mode --corner tt --samples 5
+	signoff sim review/mismatch.toml common_mode
 
 clean:
 	rm -rf build
