@@ -64,8 +64,6 @@ cqbn qb_n 0 3f
 cdeca deca 0 3f
 cdecb decb 0 3f
 cready ready 0 3f
-.include benches/lib/encoder.spice
-.model encoder_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trit_encoder_cosim.vvp"]
 
 * slice current of comparator A, through a unit slice under a cascode; the clock
 * kicks the slice gates every period, so the probe reads them through a 200 ns low-pass
@@ -85,10 +83,12 @@ xcascode_reference probe_reference vbc_reference unit_reference 0 sky130_fd_pr__
 xslice_reference unit_reference vbt_reference 0 0 sky130_fd_pr__nfet_01v8 l=7.9 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .control
-save v(invalid) i(vprobe_fe) i(vprobe_reference)
+save i(vprobe_fe) i(vprobe_reference) v(clk) v(rstb) v(qa) v(qa_n) v(qb) v(qb_n) v(deca) v(decb) v(ready)
 tran 2n 5u 0 10n uic
 let trim = -i(vprobe_fe)
 let trim_reference = -i(vprobe_reference)
-wrdata power_up.txt trim trim_reference v(invalid)
+wrdata power_up.txt trim trim_reference
+* the post step replays the encoder on its inputs
+wrdata encoder_inputs.txt v(clk) v(rstb) v(qa) v(qa_n) v(qb) v(qb_n) v(deca) v(decb) v(ready)
 .endc
 .end

@@ -6,15 +6,14 @@ import sys
 
 import numpy as np
 
-from pastrit import pattern
-from pastrit.spice import ROOT, SimulationError, read_columns, require, run, signoff_files
+from pastrit import encoder, pattern
+from pastrit.spice import ROOT, SimulationError, require, run, signoff_files
 
 PERIOD = 100e-9
 WARMUP = 2
 LATENCY = WARMUP + 1
 AMPLITUDE = 30e-3
 TARGET = 15e-3
-ENCODER = ROOT / "build" / "rtl" / "trit_encoder_cosim.vvp"
 PATTERN = ROOT / "tests" / "cases" / "pattern100.txt"
 WARMUP_PERIODS = 4
 
@@ -64,8 +63,8 @@ def sample(time, values, instants):
 
 def pattern_bench():
     header, netlist, folder = signoff_files()
-    if not ENCODER.is_file():
-        raise SimulationError(f"missing {ENCODER}: run make first")
+    if not encoder.PROGRAM.is_file():
+        raise SimulationError(f"missing {encoder.PROGRAM}: run make first")
     sent = pattern.read(PATTERN)
     code_a, code_b = trim(folder, header, netlist)
     print(f"code_a = {code_a}")
@@ -73,33 +72,34 @@ def pattern_bench():
 
     periods = WARMUP + len(sent) + 2
     stop = (periods + 1) * PERIOD
+    inputs = " ".join(f"v({name})" for name in encoder.INPUTS)
     body = f"""{line_sources(sent)}
-.include benches/lib/encoder.spice
-.model encoder_logic d_cosim simulation="ivlng" sim_args=["{ENCODER}"]
 .control
 alterparam codea = {code_a}
 alterparam codeb = {code_b}
 reset
-save v(trit_pos) v(trit_neg) v(invalid) v(qa) v(qb) v(clk)
+save {inputs}
 tran 1n {stop:g}
-wrdata outputs.txt v(trit_pos) v(trit_neg) v(invalid) v(qa) v(qb)
+wrdata encoder_inputs.txt {inputs}
 .endc"""
     run(folder, "pattern", deck("pattern of 100 symbols", header, netlist, body))
-    time, (positive, negative, invalid, qa, qb) = read_columns(folder / "outputs.txt", 5)
+    time, columns = encoder.read_inputs(folder / "encoder_inputs.txt")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    replayed = encoder.replay(time, columns, vdd, folder)
 
     # registered outputs, read 60 ns after each falling edge
     instants = [(index + 1) * PERIOD + 60e-9 for index in range(periods)]
-    received = pattern.decode(sample(time, positive, instants), sample(time, negative, instants),
-                              sample(time, invalid, instants), vdd / 2)
+    outputs = replayed.sample(instants, PERIOD)
+    received = encoder.trits(outputs)
     symbols, errors = pattern.count_errors(sent, received, LATENCY)
-    flagged = sum(sample(time, invalid, instants[LATENCY:LATENCY + len(sent)]) > vdd / 2)
+    flagged = sum(invalid == "1" for _, _, invalid in outputs[LATENCY:LATENCY + len(sent)])
 
     # latches read on the falling edge and on the next rising edge must agree
     falling = [(WARMUP + 1 + index) * PERIOD + 1e-9 for index in range(20)]
     rising = [instant + PERIOD / 2 - 2e-9 for instant in falling]
     disagreements = 0
-    for latch in (qa, qb):
+    for name in ("qa", "qb"):
+        latch = columns[encoder.INPUTS.index(name)]
         first = sample(time, latch, falling) > vdd / 2
         second = sample(time, latch, rising) > vdd / 2
         disagreements += int(np.sum(first != second))

@@ -1,4 +1,4 @@
-"""Ternary test pattern: generation, decoding of the encoder outputs, error count."""
+"""Ternary test pattern: generation, reading and error count."""
 
 import numpy as np
 
@@ -45,22 +45,6 @@ def read(path):
             trits.append(value)
     if not trits:
         raise ValueError(f"{path}: no trits")
-    return trits
-
-
-def decode(positive, negative, invalid, threshold):
-    """Trit of each registered output sample; None where it is flagged or not a valid code."""
-    positive = np.asarray(positive) > threshold
-    negative = np.asarray(negative) > threshold
-    invalid = np.asarray(invalid) > threshold
-    if not (positive.shape == negative.shape == invalid.shape):
-        raise ValueError("encoder outputs differ in length")
-    trits = []
-    for pos, neg, flag in zip(positive, negative, invalid):
-        if flag or (pos and neg):
-            trits.append(None)
-        else:
-            trits.append(1 if pos else -1 if neg else 0)
     return trits
 
 

@@ -5,6 +5,7 @@ import os
 import pathlib
 import sys
 
+from pastrit import encoder
 from pastrit.spice import SimulationError, read_columns
 
 BAND = 0.05
@@ -61,15 +62,18 @@ def first_high(time, values, level, start, stop):
     return float("inf")
 
 
-def early_trits(time, invalid, supply, settled, start, stop):
-    """Trits registered valid before the trim current settled."""
-    count = 0
-    instant = start + PERIOD + CAPTURE
-    while instant < min(settled, stop):
-        if value_at(time, invalid, instant) < 0.5 * supply:
-            count += 1
-        instant += PERIOD
-    return count
+def trit_instants(start, stop):
+    """Instants at which the registered trits are read, CAPTURE after each falling clock edge."""
+    count = int((stop - start - CAPTURE) / PERIOD)
+    instants = [start + index * PERIOD + CAPTURE for index in range(1, count + 1)]
+    return [instant for instant in instants if instant < stop]
+
+
+def early_trits(instants, invalid, settled):
+    """Trits registered valid before the trim current settled.
+
+    Only an INVALID that reads 1 flags a trit, so an unknown one counts as valid."""
+    return sum(1 for instant, flag in zip(instants, invalid) if instant < settled and flag != "1")
 
 
 def ramps(folder, supply):
@@ -95,18 +99,23 @@ def power_up(folder, supply):
 
     The slice current is settled once it stays within the band of its value at the
     end of the run, and only if it has reached at least half of the reference by
-    then; until then every valid trit counts."""
-    time, (trim, trim_reference, invalid) = read_columns(folder / "power_up.txt", 3)
+    then; until then every valid trit counts. The encoder is replayed on the
+    inputs that the run saved."""
+    time, (trim, trim_reference) = read_columns(folder / "power_up.txt", 2)
     start, ramp_end, stop = POWER_UP
     final = value_at(time, trim, stop)
     if final < 0.5 * value_at(time, trim_reference, stop):
         settled = float("inf")
     else:
         settled = settled_at(time, trim, start, ramp_end, stop, final)
-    valid = early_trits(time, invalid, supply, float("inf"), start, stop)
+
+    input_time, columns = encoder.read_inputs(folder / "encoder_inputs.txt")
+    replayed = encoder.replay(input_time, columns, supply, folder)
+    instants = trit_instants(start, stop)
+    invalid = [flag for _, _, flag in replayed.sample(instants, PERIOD)]
     return {
-        "early_trits": early_trits(time, invalid, supply, settled, start, stop),
-        "valid_trits": valid,
+        "early_trits": early_trits(instants, invalid, settled),
+        "valid_trits": early_trits(instants, invalid, float("inf")),
     }
 
 

@@ -1,9 +1,11 @@
 import math
 
+import numpy as np
 import pytest
 
 from pastrit.spice import SimulationError
-from pastrit.startup import early_trits, first_high, main, power_up, settled_at, value_at
+from pastrit.startup import (early_trits, first_high, main, power_up, settled_at, trit_instants,
+                             value_at)
 
 
 def exponential(final, delay, tau, stop=20e-6, step=10e-9):
@@ -50,13 +52,18 @@ def test_dead_reference_fails():
 
 
 def test_trits_counted_only_while_valid_before_settling():
-    time = [index * 10e-9 for index in range(2001)]
-    invalid = [1.8 if t < 3.05e-6 else 0.0 for t in time]
-    supply = 1.8
+    instants = trit_instants(0, 20e-6)
+    assert len(instants) == 199
+    assert instants[0] == pytest.approx(0.12e-6) and instants[-1] == pytest.approx(19.92e-6)
+    invalid = ["1" if t < 3.05e-6 else "0" for t in instants]
     # trits registered at 3.12, 3.22, ... before 4 us
-    assert early_trits(time, invalid, supply, 4e-6, 0, 20e-6) == 9
-    assert early_trits(time, invalid, supply, 3e-6, 0, 20e-6) == 0
-    assert early_trits(time, [1.8] * len(time), supply, 20e-6, 0, 20e-6) == 0
+    assert early_trits(instants, invalid, 4e-6) == 9
+    assert early_trits(instants, invalid, 3e-6) == 0
+    assert early_trits(instants, ["1"] * len(instants), 20e-6) == 0
+
+
+def test_unknown_invalid_counts_as_a_valid_trit():
+    assert early_trits([1e-6, 2e-6, 3e-6, 4e-6], ["x", "1", "z", "0"], 3.5e-6) == 2
 
 
 def test_sample_outside_the_record_fails():
@@ -72,11 +79,22 @@ def test_first_high_finds_the_rising_edge_only():
     assert first_high(time, [1.8 - v for v in ready], 0.9, 0, 10e-6) == pytest.approx(6e-6)
 
 
-def power_up_file(path, final, reference=30e-9):
+def power_up_file(path, final, reference=30e-9, ready_at=2.95e-6, clock_stop=6e-6):
     time, trim = exponential(final, 2.5e-6, 0.5e-6, stop=6e-6)
-    rows = [f"{t} {current} {t} {reference} {t} {0.0 if t > 3e-6 else 1.8}\n"
-            for t, current in zip(time, trim)]
+    rows = [f"{t} {current} {t} {reference}\n" for t, current in zip(time, trim)]
     (path / "power_up.txt").write_text("".join(rows))
+
+    # encoder inputs: a decided zero trit on both latches, READY rising at ready_at
+    time = np.arange(0, 6e-6 + 0.5e-9, 1e-9)
+    phase = np.mod(time, 100e-9)
+    clock = np.where((phase >= 50e-9) & (phase < 100e-9) & (time < clock_stop), 1.8, 0.0)
+    high, low = np.full_like(time, 1.8), np.zeros_like(time)
+    reset = np.where(time >= 20e-9, 1.8, 0.0)
+    ready = np.where(time >= ready_at, 1.8, 0.0)
+    columns = [clock, reset, high, low, low, high, high, high, ready]
+    rows = [" ".join(f"{t:.9e} {values[index]:.4f}" for values in columns)
+            for index, t in enumerate(time)]
+    (path / "encoder_inputs.txt").write_text("\n".join(rows) + "\n")
 
 
 def test_power_up_counts_valid_trits_before_the_slice_current_settles(tmp_path):
@@ -93,14 +111,28 @@ def test_power_up_counts_every_valid_trit_when_the_current_never_comes_up(tmp_pa
     assert figures["early_trits"] == figures["valid_trits"] == 20
 
 
+def test_power_up_without_a_clock_fails(tmp_path):
+    power_up_file(tmp_path, 30e-9, clock_stop=0)
+    with pytest.raises(SimulationError):
+        power_up(tmp_path, 1.8)
+    power_up_file(tmp_path, 30e-9, clock_stop=3e-6)
+    with pytest.raises(SimulationError):
+        power_up(tmp_path, 1.8)
+
+
 def test_missing_or_garbled_files_fail(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     assert main(["ramps"]) == 1
     assert main(["power_up"]) == 1
     (tmp_path / "startup_bias.txt").write_text("0 1 0 1 0 1 0 x 0 1\n")
-    (tmp_path / "power_up.txt").write_text("0 1 0 1\n")
+    (tmp_path / "power_up.txt").write_text("0 1\n")
     assert main(["ramps"]) == 1
+    assert main(["power_up"]) == 1
+    power_up_file(tmp_path, 30e-9)
+    (tmp_path / "encoder_inputs.txt").write_text("0 1 0 1\n")
+    assert main(["power_up"]) == 1
+    (tmp_path / "encoder_inputs.txt").unlink()
     assert main(["power_up"]) == 1
     assert main([]) == 2
     assert "settle_us" not in capsys.readouterr().out
