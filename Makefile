@@ -44,11 +44,7 @@ build/layout/comparator_magic.spice: build/layout/comparator.gds layout/extract.
 build/layout/comparator.spice: build/layout/comparator_magic.spice build/netlist/comparator.spice pastrit/merge.py
 	$(PYTHON) -m pastrit.merge $< build/netlist/comparator.spice $@
 
-rtl: build/rtl/trit_encoder_cosim.vvp build/rtl/trit_encoder_replay.vvp
-
-build/rtl/trit_encoder_cosim.vvp: sim/trit_encoder_cosim.sv $(RTL)
-	@mkdir -p $(dir $@)
-	$(IVERILOG) -g2012 -Wall -o $@ $^
+rtl: build/rtl/trit_encoder_replay.vvp
 
 build/rtl/trit_encoder_replay.vvp: sim/trit_encoder_replay.sv $(RTL)
 	@mkdir -p $(dir $@)

@@ -120,10 +120,13 @@ signed off. SIGNOFF OPEN means that everything that failed is listed in
 
 ## Tools
 
-ngspice 45 with its d_cosim bridge to Icarus Verilog 13, xschem with the
-kit's xschemrc, Magic 8.3 with the kit's magicrc, the SKY130 kit under
-`$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`. The layout's figure
-is rendered by KLayout's Python module (`$PYTHON_EXE layout/render.py`), which
+ngspice 45, Icarus Verilog 13, xschem with the kit's xschemrc, Magic 8.3 with
+the kit's magicrc, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy and
+pytest, and `signoff`. The pattern and power_up benches save the encoder's
+inputs in their transients and replay the trit encoder on them in Icarus
+afterwards, because any event-driven instance in a deck multiplies its time
+points (note Encoder in cells, tried for run time). The layout's figure is
+rendered by KLayout's Python module (`$PYTHON_EXE layout/render.py`), which
 CI does not run. The tools come with the machine image, and `.ci/run`
 fails when one is missing. The Python model of the specification (numpy and
 scipy) and the cocotb bench of the trim search are not built yet.
