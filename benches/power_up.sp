@@ -10,7 +10,7 @@
 
 * whole front end, powered up over 2 us with the clock running from the start,
 * no reset pulse, and the trim words and lines on the ramping supply; the run
-* stops 3 us after the ramp, because the clocked front end costs about 50 s of
+* stops 3 us after the ramp, because the clocked front end costs about 35 s of
 * CPU a microsecond
 .include spice/pastrit_fe.spice
 vdd vdd_source 0 pwl(0 0 2u {vdd})

@@ -37,3 +37,12 @@ tt, ss_cold and ff_hot with the encoder in cells, from `signoff sim` of the
 pattern bench at tt with the Icarus encoder (extracted comparators), and from
 single runs of the front end's decks cut to 2 us and 3 us outside the
 sign-off tool.
+
+The benches now save the nine encoder inputs in the transient and replay
+trit_encoder in Icarus afterwards on their VDD/2 crossings, each 50 ps late, so
+the decks hold no event-driven instance. At tt on the extracted comparators the
+pattern run took 6.0 CPU minutes against 14.8 with d_cosim (the pattern deck
+alone 4.2 against 13.3, with 16,400 time points against 39,200), and the
+power_up run 3.0 against 7.4, both beside other runs on a loaded machine. Every
+printed figure and all 104 decoded trits were the same. The replay keeps the
+Icarus encoder's behaviour at power-up, so its power-on state is still open.
