@@ -43,6 +43,9 @@ trit_encoder in Icarus afterwards on their VDD/2 crossings, each 50 ps late, so
 the decks hold no event-driven instance. At tt on the extracted comparators the
 pattern run took 6.0 CPU minutes against 14.8 with d_cosim (the pattern deck
 alone 4.2 against 13.3, with 16,400 time points against 39,200), and the
-power_up run 3.0 against 7.4, both beside other runs on a loaded machine. Every
-printed figure and all 104 decoded trits were the same. The replay keeps the
-Icarus encoder's behaviour at power-up, so its power-on state is still open.
+power_up run 3.0 against 7.4, both beside other runs on a loaded machine. At
+ss_cold the pattern run took 5.4 CPU minutes against 12.5 (deck alone 3.5
+against 10.6). At both corners every printed figure and all 104 decoded trits
+were the same, and power_up counted no early trit at ss_cold and ff_hot. The
+replay keeps the Icarus encoder's behaviour at power-up, so its power-on state
+is still open.
