@@ -49,3 +49,13 @@ against 10.6). At both corners every printed figure and all 104 decoded trits
 were the same, and power_up counted no early trit at ss_cold and ff_hot. The
 replay keeps the Icarus encoder's behaviour at power-up, so its power-on state
 is still open.
+
+The extra time points come from ngspice itself, which reduces trtol from 7 to 1
+whenever a deck holds XSPICE devices and says so in its log. The replayed decks
+run at the default of 7, as every other bench does. At ff_hot the pattern run
+took 5.3 CPU minutes against 12.8, with the same figures, but one warm-up read
+before the judged symbols differed: the comparators first decided at 267 ns
+instead of 167 ns, so INVALID was still set at the second falling edge. The
+same deck without the encoder and with trtol=1 (39,000 time points, 9.0 CPU
+minutes for the deck alone) decided at 167 ns again, so the first decisions
+after reset depend on the time step and not on the encoder.
