@@ -37,3 +37,25 @@ tt, ss_cold and ff_hot with the encoder in cells, from `signoff sim` of the
 pattern bench at tt with the Icarus encoder (extracted comparators), and from
 single runs of the front end's decks cut to 2 us and 3 us outside the
 sign-off tool.
+
+The benches now save the nine encoder inputs in the transient and replay
+trit_encoder in Icarus afterwards on their VDD/2 crossings, each 50 ps late, so
+the decks hold no event-driven instance. At tt on the extracted comparators the
+pattern run took 6.0 CPU minutes against 14.8 with d_cosim (the pattern deck
+alone 4.2 against 13.3, with 16,400 time points against 39,200), and the
+power_up run 3.0 against 7.4, both beside other runs on a loaded machine. At
+ss_cold the pattern run took 5.4 CPU minutes against 12.5 (deck alone 3.5
+against 10.6). At both corners every printed figure and all 104 decoded trits
+were the same, and power_up counted no early trit at ss_cold and ff_hot. The
+replay keeps the Icarus encoder's behaviour at power-up, so its power-on state
+is still open.
+
+The extra time points come from ngspice itself, which reduces trtol from 7 to 1
+whenever a deck holds XSPICE devices and says so in its log. The replayed decks
+run at the default of 7, as every other bench does. At ff_hot the pattern run
+took 5.3 CPU minutes against 12.8, with the same figures, but one warm-up read
+before the judged symbols differed: the comparators first decided at 267 ns
+instead of 167 ns, so INVALID was still set at the second falling edge. The
+same deck without the encoder and with trtol=1 (39,000 time points, 9.0 CPU
+minutes for the deck alone) decided at 167 ns again, so the first decisions
+after reset depend on the time step and not on the encoder.
