@@ -84,14 +84,16 @@ def trim_bias(path):
 
     # vbc
     # the stack runs at eight times the unit density's current so that the cascode
-    # gates' drain kicks settle within a few periods instead of pumping VBC for microseconds
+    # gates' drain kicks settle within a few periods instead of pumping VBC for microseconds;
+    # both stack devices are lvt, so the trim sums sit below the level that the low drain
+    # reaches at the read and stay out of its way after a decision (0.32 V at ss_cold)
     s.mos(PFET, "VBC", "VP", "VDD", "VDD", 32, 4, 16, "four i_n", "M14")
-    s.mos(NFET, "VBC", "VBC", "STACK", "VSS", 32, 0.5, 8, "tracks the cascode vgs", "M15")
-    s.mos(NFET, "STACK", "STACK", "VSS", "VSS", 16, 1, 8, "sets the cascode source margin", "M16")
+    s.mos(NFET_LVT, "VBC", "VBC", "STACK", "VSS", 32, 0.5, 8, "lvt, one threshold step under the cascode vgs", "M15")
+    s.mos(NFET_LVT, "STACK", "STACK", "VSS", "VSS", 16, 1, 8, "sets the cascode source margin", "M16")
 
     # vbc start-up drive
     s.mos(PFET, "CASC", "VP", "VDD", "VDD", 2, 4, 1, "half of one stack finger's current", "M50")
-    s.mos(NFET, "CASC", "STACK", "VSS", "VSS", 2, 1.7, 1, "one finger of m16 at l 1.7, so 0.85 of half its current", "M51")
+    s.mos(NFET_LVT, "CASC", "STACK", "VSS", "VSS", 2, 1.7, 1, "one finger of m16 at l 1.7, so 0.85 of half its current", "M51")
     nand(s, "KICK_C", "CASC", "UP", "KC", "drive on while vbc is short and the core runs",
          ["M53", "M54", "M55", "M56"])
     s.mos(PFET, "VBC", "KICK_C", "VDD", "VDD", 0.42, 2, 1, "brings the cascode gates up", "M57")
