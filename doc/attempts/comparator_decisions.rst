@@ -88,6 +88,33 @@ gated by DONE) raised it to 1.36 and 1.33 mV. The deeper the low side is
 pulled, the larger the change, and the trim sums are not the path. The
 detector was therefore not merged.
 
+Attempt 5
+---------
+
+Design: the drawn comparator of the third attempt, unchanged, with both
+devices of the trim bias's cascode stack (M15 and M16, and M51, the copy of
+M16 that senses the stack at start-up) made LVT. The trim sums then sit at
+0.32 V at ss_cold, 0.25 V at tt and 0.16 V at ff_hot (0.51, 0.45 and 0.37 V
+before, DC operating point of the comparator in reset), below the level that
+the low drain reaches at the read, so they no longer follow it down. The
+slices keep at least 4.8 kT/q across them at ff_hot, and their current drops
+1.8 % there and 2.3 % at ss_cold, which the trim search absorbs.
+
+Run: ``signoff run signoff/comparator.toml`` (extracted layout), and before it
+the bench's deck at ss_cold with the stack devices changed.
+
+The row is met at the three corners, with no wrong or late decision.
+
+=========================== ======= ======= =======
+Figure                      tt      ss_cold ff_hot
+=========================== ======= ======= =======
+threshold at code 0 (mV)    -47.4   -54.4   -44.6
+threshold at code 128 (mV)  +1.4    +1.9    +0.4
+threshold at code 255 (mV)  +45.1   +52.1   +42.6
+worst low output read (V)   0.210   0.276   0.266
+read level, 0.2 VDD (V)     0.360   0.324   0.396
+=========================== ======= ======= =======
+
 What the attempts show
 ----------------------
 
@@ -103,5 +130,9 @@ Attempt 4 is such a pull-down. As drawn it trips too late at ss_cold, because
 the extracted latch resolves later than the schematic's and the detector's own
 wiring loads the outputs. It also leaves a previous-symbol change above its
 budget. The slow regeneration on the extracted outputs is what stops the
-bench, so the next step is less wiring and load on SN, RN, DP and DN near the latch,
-or stronger latch devices, rather than more devices on the outputs.
+bench, so the next step is less wiring and load on SN, RN, DP and DN near the latch
+rather than more devices on the outputs. Latch devices at twice the width,
+tried on the extracted netlist, stopped the staircase earlier, at -80 mV.
+
+Attempt 5 keeps the trim sums out of the low side's way instead. It changes
+the trim bias alone, so the drawing and its wiring stay as they were.

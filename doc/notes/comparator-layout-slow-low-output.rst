@@ -55,3 +55,11 @@ signoff/comparator.toml` at ss_cold, from `signoff sim ... --schematic`, from
 `signoff extract`, and from the bench's deck at ss_cold with parts of the
 wiring removed and the last periods' waveforms written out, extracted layout
 and schematic.
+
+The fix is in the trim bias. Both devices of its cascode stack (M15, M16, and
+M51, which senses the stack at start-up) are now LVT, so the trim sums sit at
+0.32 V at ss_cold instead of 0.51 V, below the level that the low drain reaches
+at the read, and the trim sum and bit nets stay up while the low side falls.
+The decide bench then meets the row at tt, ss_cold and ff_hot on the same
+drawing, with the low output at most 0.276 V at the read at ss_cold
+(``signoff run signoff/comparator.toml``, extracted layout).
