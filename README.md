@@ -176,7 +176,7 @@ eight runs at a time, so a machine with 2 cores would not finish within
 | `xschem/` | leaf cells, and `gen/`, the scripts that write four of them |
 | `layout/` | the comparator drawn in Magic, its extraction script and the render of its figure |
 | `spice/` | `pastrit_fe.spice`, the level above the cells |
-| `rtl/`, `sim/` | trit encoder, and its wrapper for d_cosim |
+| `rtl/`, `sim/` | trit encoder, and its testbench that replays it on the saved latch waveforms |
 | `benches/` | signoff benches and their shared ngspice scripts in `lib/` |
 | `review/` | design review runs, outside CI (`make review`) |
 | `pastrit/` | command benches, pattern and measurement code |
