@@ -121,3 +121,29 @@ the movement there comes from outside the comparator alone. The kick of one
 comparator, which carries the opposite trim, read by the other through the
 shared buses is the candidate, and it was not isolated. The tail stays at
 L 1, and the row stays at the third attempt's 3.25 mV.
+
+Attempt 5
+---------
+
+Design: the drawn comparator of the third attempt with the trim bias's cascode
+stack made LVT (Comparator decisions on the drawn comparator, Attempt 5), so
+the trim sums sit 0.19 to 0.20 V lower and no longer follow a drain that falls
+below them after the decision.
+
+Run: ``make signoff`` on that commit, before the clean-clone run (extracted
+comparators).
+
+=========================== ====== ======= ======
+Figure (mV)                 tt     ss_cold ff_hot
+=========================== ====== ======= ======
+A at -200 / +200 mV         +1.5 / +1.375 / +1.5 /
+                            +0.5   -3.0    -1.375
+B at -200 / +200 mV         -1.5 / -0.5 /  -1.0 /
+                            +1.5   +2.375  +0.75
+shift_mv                    1.5    3.0     1.5
+=========================== ====== ======= ======
+
+The row is met at every corner, at ss_cold with no margin at the search's
+0.25 mV resolution. The trim sums that followed the low drain down in every
+comparison were part of the movement, and the remaining movement at +200 mV
+at ss_cold is still the injection shrinking by about a tenth.
