@@ -137,9 +137,9 @@ comparators).
 Figure (mV)                 tt     ss_cold ff_hot
 =========================== ====== ======= ======
 A at -200 / +200 mV         +1.5 / +1.375 / +1.5 /
-                            +0.5   -3.0    -1.375
-B at -200 / +200 mV         -1.5 / -0.5 /  -1.0 /
-                            +1.5   +2.375  +0.75
+                            -1.375 -3.0    +0.5
+B at -200 / +200 mV         -1.0 / -0.5 /  -1.5 /
+                            +0.75  +2.375  +1.5
 shift_mv                    1.5    3.0     1.5
 =========================== ====== ======= ======
 
