@@ -133,15 +133,13 @@ below them after the decision.
 Run: ``make signoff`` on that commit, before the clean-clone run (extracted
 comparators).
 
-=========================== ====== ======= ======
-Figure (mV)                 tt     ss_cold ff_hot
-=========================== ====== ======= ======
-A at -200 / +200 mV         +1.5 / +1.375 / +1.5 /
-                            -1.375 -3.0    +0.5
-B at -200 / +200 mV         -1.0 / -0.5 /  -1.5 /
-                            +0.75  +2.375  +1.5
-shift_mv                    1.5    3.0     1.5
-=========================== ====== ======= ======
+============================ =============== =============== ===============
+Figure (mV)                  tt              ss_cold         ff_hot
+============================ =============== =============== ===============
+A at -200 and +200 mV        +1.5, -1.375    +1.375, -3.0    +1.5, +0.5
+B at -200 and +200 mV        -1.0, +0.75     -0.5, +2.375    -1.5, +1.5
+shift_mv                     1.5             3.0             1.5
+============================ =============== =============== ===============
 
 The row is met at every corner, at ss_cold with no margin at the search's
 0.25 mV resolution. The trim sums that followed the low drain down in every
