@@ -345,10 +345,10 @@ Crossed corners of the trim bias
 The trim bias was run outside CI at four corners that cross supply, temperature
 and the resistor and capacitor corner against the process, with both
 comparators as its load: the startup and stability benches of
-``review/trim_bias_corners.toml`` (``signoff sim``, schematic, after the
-supply detector in the ready path and the cascode bias at four times the core
-current). Times are in microseconds, and the ready times are counted from the
-end of each ramp.
+``review/trim_bias_corners.toml`` (``signoff sim``, schematic, with the supply
+detector in the ready path, the cascode bias at four times the core current
+and the LVT cascode stack). Times are in microseconds, and the ready times are
+counted from the end of each ramp.
 
 .. list-table::
    :header-rows: 1
@@ -360,26 +360,26 @@ end of each ramp.
      - ready_before_settled
      - phase margin (deg)
    * - ss, 1.98 V, -40 C, R and C high
-     - 3.58
-     - 7.68
+     - 3.51
+     - 7.71
      - -16.5
      - 1
      - 83.5
    * - ff, 1.62 V, 125 C, R and C low
      - 2.82
      - 5.02
-     - -2.55
+     - -2.57
      - 0
      - 79.5
    * - ss, 1.62 V, -40 C, R and C low
-     - 3.15
-     - 5.85
-     - -0.97
+     - 3.16
+     - 5.86
+     - -0.99
      - 0
      - 82.1
    * - ff, 1.98 V, 125 C, R and C high
-     - 3.39
-     - 6.09
+     - 3.40
+     - 6.10
      - -18.9
      - 0
      - 80.7
@@ -387,11 +387,11 @@ end of each ramp.
 bias_startup (10 us) and bias_loop_stability (45 degrees) hold at every
 crossed corner. At ss with 1.98 V and -40 C, READY rises on the 100 us ramp
 before the tail and slice currents come within 5 % of their final values
-(0.45 us before, at 1.65 V against 1.66 V, in the run before the cascode bias
-change). On the ramp the currents keep rising with the supply, so with a
-final supply of 1.98 V they settle above 1.62 V, and a supply detector whose
-trip point must stay below 1.62 V cannot wait for them. The
-ready_after_settling row is met at the three locked corners.
+(0.45 us before, at 1.65 V against 1.66 V, in an earlier run). On the ramp the
+currents keep rising with the supply, so with a final supply of 1.98 V they
+settle above 1.62 V, and a supply detector whose trip point must stay below
+1.62 V cannot wait for them. The ready_after_settling row is met at the three
+locked corners.
 
 Crossed corners of the comparator and the front end
 ---------------------------------------------------
@@ -400,7 +400,7 @@ The drawn comparator alone (decide bench, ``review/comparator_corners.toml``,
 extracted layout) and the front end on its shortest benches (offset at
 mid-code without mismatch and the noise estimate at -40, 27 and 125 C,
 ``review/front_end_corners.toml``, extracted comparators) ran at the same four
-corners with ``signoff sim``.
+corners with ``signoff sim``, with the LVT cascode stack in the trim bias.
 
 .. list-table::
    :header-rows: 1
@@ -411,33 +411,38 @@ corners with ``signoff sim``.
      - offset A, B (mV)
      - worst noise (mV)
    * - ss, 1.98 V, -40 C, R and C high
-     - no value
-     - stopped at code 0
+     - 0
+     - -48.9, 2.1, 46.6
      - 2.5, 2.5
      - 1.05
    * - ff, 1.62 V, 125 C, R and C low
      - 0
-     - -46.4, 0.9, 44.4
-     - 1.5, 1.5
+     - -48.1, -0.1, 45.9
+     - 0, 0
      - 1.19
    * - ss, 1.62 V, -40 C, R and C low
      - 0
-     - -55.9, 2.1, 53.4
-     - 2.5, 2.5
+     - -54.1, 1.9, 51.6
+     - 2.5, 2.0
      - 1.11
    * - ff, 1.98 V, 125 C, R and C high
      - no value
      - stopped at code 0
-     - 1.5, 1.5
+     - 0.5, 0.5
      - 1.14
 
-The decide bench stops at code 0 at two crossed corners, on the first step of
-its coarse staircase with no clean decision (-96 mV at ss and 1.98 V, -160 mV
-at ff with R and C high). This is the slow fall of the low output that stops
-it at ss_cold (comparator_decisions), here with the higher supply's 0.2 VDD
-read level or the higher capacitance. The untrimmed thresholds at mid-code,
-1.5 to 2.5 mV with the offset bench's 1 mV steps and no mismatch, and the
-decide bench's +0.9 to +2.1 mV at code 128, show a systematic offset of the
-drawn comparator of a few millivolts. The extraction gives about 167 fF of
-wiring on the SN, DP, SUMP and bit-net side against 20 fF on the other, which
-is the likely source. The noise row holds at every crossed corner.
+The decide bench stops at ff with 1.98 V and R and C high, at code 0 on the
+first step of its coarse staircase (-160 mV), where the low output RN reads
+0.496 V 45 ns after CLKC against the bench's 0.2 VDD (0.396 V). There the tail
+node sits near 0.54 V in reset (input common mode 0.99 V, DC operating point
+at ff_hot). After the decision the low side then most likely falls only as
+fast as the tail current empties both drains and the tail node together, and
+the high MIM corner adds to the drain capacitance. This was not traced in a
+waveform. At ss with 1.98 V the lower
+trim sums removed the earlier stop, and its worst low output read 0.30 V
+against 0.396 V. The untrimmed thresholds at mid-code, 0 to 2.5 mV with the
+offset bench's 1 mV steps and no mismatch, and the decide bench's -0.1 to
++2.1 mV at code 128, show a systematic offset of the drawn comparator of a
+few millivolts. The extraction gives about 167 fF of wiring on the SN, DP,
+SUMP and bit-net side against 20 fF on the other, which is the likely
+source. The noise row holds at every crossed corner.
