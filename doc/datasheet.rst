@@ -161,7 +161,9 @@ mismatch draw over its whole area and makes the comparator simulate about five
 times faster than with one device a unit.
 
 The sign-off run of ``signoff/comparator.toml`` on the drawn comparator, in
-the clean-clone run of commit 4b75c4d, gives these results, extracted layout. Thresholds are at the comparator's inputs.
+the clean-clone run of commit e03f3a6, gives these results, extracted layout.
+Thresholds are at the comparator's inputs, and the low output is read 45 ns
+after CLKC rises against 0.2 VDD.
 
 ===================================== ========================================
 Check                                 Result
@@ -169,16 +171,12 @@ Check                                 Result
 DRC, kit's KLayout deck and Magic     no violation
 LVS                                   match, 65 devices and 19 ports
 area                                  14,709 um² (108.3 x 135.7 um)
-wiring capacitance                    1,049 fF in all
-decide, tt                            0 errors; thresholds -48.4, +1.6 and
-                                      +46.1 mV at codes 0, 128 and 255
-decide, ff_hot                        0 errors; thresholds -43.6, +1.4 and
-                                      +41.6 mV
-decide, ss_cold                       no value: at code 0 the staircase is
-                                      clean up to -64 mV, and at the first
-                                      step above the threshold (-56 mV)
-                                      SN reads 0.421 V 45 ns after CLKC,
-                                      against 0.324 V
+decide, tt                            0 errors; thresholds -47.4, +1.4 and
+                                      +45.1 mV at codes 0, 128 and 255
+decide, ss_cold                       0 errors; thresholds -54.4, +1.9 and
+                                      +52.1 mV
+decide, ff_hot                        0 errors; thresholds -44.6, +0.4 and
+                                      +42.6 mV
 planted fault (bit 0 drawn as dummy)  caught by LVS
 ===================================== ========================================
 
@@ -193,7 +191,10 @@ SUMP, SUMN          5.6, 5.6
 BIT0 to BIT7        24.0 to 65.4
 =================== ================
 
-The ss_cold failure is an open item. After the decision the low output falls
-only through the pair into the continuous tail, and at code 0, once it is below
-the trim sum's level, SUMP and every slice node fall with it. Their wiring, most
-of it in the slice array, slows that fall.
+After the decision the low output falls only through the pair into the
+continuous tail. The trim bias holds the trim sums below the level that the
+low drain reaches at the read (0.32 V at ss_cold, 0.25 V at tt and 0.16 V at
+ff_hot), so the trim sums and the slice nodes, with most of the wiring above,
+stay up while it falls. The worst low output at the read was 0.210, 0.276 and
+0.266 V at tt, ss_cold and ff_hot in the run before the clean-clone run, on
+the same drawing and bias.

@@ -35,12 +35,13 @@ repeated since unless a figure names a later run.
        type), with 255 Iu set to about 0.9 Itail at -40 C.
      - trimmed_drift row; ``make review`` trim_curve at -40, 27 and 125 C, which
        prints the injected part against its 27 C value; ``make drift-mismatch``.
-     - Missed. The injected part is not flat: against 27 C it is 1.13 to 1.15
-       at -40 C and 0.88 to 0.89 at 125 C at codes 0 and 255 (trim_curve, tt,
-       schematic). The slice current falls 8 % from -40 to 125 C and the
-       atanh steepens when cold. trimmed_drift is missed, 15.7 mV at worst (ss_cold, -40 C,
-       1.62 V) in the whole run.
-       ``make drift-mismatch`` has not been run.
+     - trimmed_drift is met without mismatch (clean-clone run). The
+       injected part is not flat: against 27 C it is 1.19 at -40 C and 0.94
+       to 0.95 at 125 C at codes 64 and 192 (trim_curve, tt, schematic, LVT
+       cascode stack). ``make drift-mismatch`` on 10 dies at the four
+       extremes of temperature and supply: nine dies within 6.0 mV, one at
+       9.75 mV at -40 C and 1.62 V (Trimmed drift and common-mode shift over
+       mismatch).
    * - R2
      - Slice drain capacitance on the integrating nodes reverses the trim at
        high codes.
@@ -83,9 +84,10 @@ repeated since unless a figure names a later run.
      - Top reset gates sized for Cs plus the buses within the reset window.
      - ``make review``: previous_symbol at ss_cold, threshold after a -30 mV
        and after a +30 mV symbol.
-     - Met for both comparators: 0.02 mV against 0.2 mV (previous_symbol,
-       ss_cold, schematic, with the top reset at W 2). The first circuit gave
-       2.69 mV. See R26 for the cause that was removed.
+     - Met for both comparators: 0.03 and 0.02 mV against 0.2 mV
+       (previous_symbol, ss_cold, schematic, with the top reset at W 2 and
+       the LVT cascode stack). The first circuit gave 2.69 mV. See R26 for
+       the cause that was removed.
    * - R6
      - INVALID misses a comparator that never decides.
      - serious
@@ -239,12 +241,13 @@ repeated since unless a figure names a later run.
      - common_mode_shift, trimmed_drift and supply_step_shift at the three
        corners; ``make review`` edge_waveform at tt and ss_cold and
        decision_time at ss_cold.
-     - Met for common_mode_shift (1.59 mV at tt, 2.48 mV at ss_cold, 1.59 mV
-       at ff_hot) and trimmed_drift (3.75 mV at worst). supply_step_shift
-       was missed at ss_cold (6.38 mV in the whole run), because the return
-       of the step was carried into the next sample through the top reset.
-       With the top reset at W 2 it is met, 1.78 mV at tt and 2.67 mV at
-       ss_cold (supply_step, schematic). At the
+     - Met on the extracted comparators in the clean-clone run of commit
+       e03f3a6: common_mode_shift 1.50, 3.00 and 1.63 mV at tt, ss_cold and
+       ff_hot, supply_step_shift 1.50, 2.63 and 0.56 mV, and trimmed_drift
+       6.56 mV at worst (tt, -40 C, 1.62 V). supply_step_shift had been
+       missed at ss_cold (6.38 mV), because the return of the step was
+       carried into the next sample through the top reset, and the top reset
+       at W 2 removed it. At the
        100th edge the tail node moves 2.4 mV (tt) and 3.3 mV (ss_cold) in
        the first 1.5 ns, and decisions come 12 to 18 ns after the edge
        (edge_waveform). Decision time with 5 mV of overdrive at ss_cold is
@@ -279,8 +282,9 @@ repeated since unless a figure names a later run.
      - serious against the budget
      - R12's cut of tail and slice currents.
      - power row and the energy figure.
-     - Met: 35.0 uW at tt (whole run, schematic). The energy figure, a
-       stretch row, is 2.46 to 6.54 pJ against 2 pJ.
+     - Met: 42.0 uW at tt (clean-clone run of commit e03f3a6, extracted
+       comparators). The energy figure, a stretch row, is 2.90 to 8.02 pJ
+       against 2 pJ.
    * - R18, R24
      - CI takes 309 CPU minutes and 65 minutes on 8 cores, over the 2-hour
        limit on 2 cores.
@@ -289,11 +293,12 @@ repeated since unless a figure names a later run.
        power-up, one transient per threshold, offset samples without the
        encoder and trim path.
      - the README's run-time table.
-     - Missed. The start-up bench now takes about 10 s a corner and its
-       fault reruns only that, but the clean-clone run of .ci/run took
-       66.5 minutes on 8 cores and 443 CPU minutes, and the common_mode,
-       supply_step and pattern runs took 14 to 34 minutes each.
-       Listed as pending.
+     - Missed. The start-up bench takes about 10 s a corner and its fault
+       reruns only that, and the pattern and power_up benches replay the
+       encoder after the transient, but the clean-clone run of .ci/run of
+       commit e03f3a6 took 36.7 minutes on 8 cores and 218 CPU minutes, and
+       the supply_step runs took 9.5 to 10.5 minutes with eight runs at
+       once. Listed as pending.
    * - R19
      - The schematics are written by scripts, not drawn.
      - moderate
@@ -315,29 +320,31 @@ repeated since unless a figure names a later run.
      - serious
      - The continuous tail of R12.
      - common_mode_shift at the +-28.5 mV trim.
-     - Met: 2.48 mV at the +-28.5 mV trim at ss_cold, 1.59 mV at tt and
-       ff_hot (whole run, schematic).
+     - Met: 3.00 mV at the +-28.5 mV trim at ss_cold, 1.50 mV at tt and
+       1.63 mV at ff_hot (clean-clone run of commit e03f3a6, extracted
+       comparators), with no margin at ss_cold.
    * - R23
      - The flat quantity was misstated.
      - moderate
      - dI flat, dI/Itail falling as 1/T.
      - ``make review`` trim_curve at -40, 27 and 125 C.
-     - Missed: against 27 C the injected part is 1.08 to 1.10 at -40 C and
-       0.90 to 0.92 at 125 C at codes 64 and 192, and 1.13 to 1.15 and 0.88
-       to 0.90 at codes 0 and 255 (trim_curve, tt, schematic, after the bias
-       change and before the comparator change). The bias's own share is
-       flat within 4 %, so the rest comes from the integration.
+     - Missed: against 27 C the injected part is 1.19 at -40 C and 0.94 to
+       0.95 at 125 C at codes 64 and 192, and 1.33 and 0.90 at codes 0 and
+       255 (trim_curve, tt, schematic, revised comparator and LVT cascode
+       stack). Before the comparator revision it was 1.08 to 1.10 and 0.90
+       to 0.92 at codes 64 and 192, and the bias's own share was then flat
+       within 4 %, so the rest comes from the integration.
    * - R26
      - The latch's state loads the comparator outputs.
      - moderate
      - Two identical inverters on each comparator output ahead of the NAND
        latch and the DEC gate.
      - ``make review`` previous_symbol at ss_cold.
-     - Met for comparator A: 0.078 mV against 0.2 mV (previous_symbol,
-       ss_cold, schematic, on the deck before its held slot was mended).
-       That deck searched comparator B's held slot over its whole span, so
-       B's 0.098 mV from the same run does not count, and the mended deck
-       has not been run on the revised comparator.
+     - Met: 0.03 mV for comparator A and 0.02 mV for B against 0.2 mV
+       (previous_symbol, ss_cold, schematic, revised comparator with the LVT
+       cascode stack, on the mended deck). Output pull-downs that were tried
+       for the comparator decisions raised it to 0.47 and 0.50 mV and were
+       not kept (note Output pull-downs, tried and not kept).
 
 Crossed corners of the trim bias
 --------------------------------

@@ -24,35 +24,36 @@ to 125 C. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-Figures from the last whole run, a clean clone of commit 4b75c4d running
+Figures from the last whole run, a clean clone of commit e03f3a6 running
 `.ci/run` (`signoff run` on `signoff/pastrit.toml` and
 `signoff/comparator.toml`, signoff 1.6c). The comparators are simulated from
 their extracted layout (Magic, capacitance only) and every other cell from its
 schematic, in transistors. Each cell is the worst value over that corner's
 conditions (temperature and supply where the row sets them). Rows marked open
-are listed in `signoff/pending`.
+are listed in `signoff/pending`. `signoff/comparator.toml` ends SIGNOFF PASS
+and `signoff/pastrit.toml` SIGNOFF OPEN.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | decode_typical, trit errors | at most 0 | 0 | | | met |
 | decode, trit errors | at most 0 | 0 | 0 | 0 | met |
 | decode_symbols | at least 100 | 100 | 100 | 100 | met |
-| common_mode_shift (mV) | at most 3 | 1.25 | 3.25 | 1.88 | open, missed at ss_cold |
-| supply_step_shift (mV) | at most 3 | 1.69 | 2.25 | 0.38 | met |
-| offset_sigma_a, 30 samples (mV) | at most 8 | 4.50 | | | met |
-| offset_sigma_b, 30 samples (mV) | at most 8 | 4.74 | | | met |
-| trim_reach_positive (mV) | at least 50 | 58.3 | 66.8 | 53.9 | met |
-| trim_reach_negative (mV) | at least 50 | 61.2 | 70.3 | 56.0 | met |
-| trimmed_drift (mV) | at most 8 | 7.13 | 5.25 | 3.00 | met |
-| input_noise, .noise estimate (mV) | at most 1.5 | 1.12 | 1.09 | 1.15 | met |
-| power (uW) | at most 50 | 42.1 | | | met |
-| energy_per_trit, stretch (pJ) | at most 2 | 4.21 | 2.90 | 8.01 | missed, gates nothing |
-| bias_startup (us) | at most 10 | 3.26 | 3.83 | 2.61 | met |
+| common_mode_shift (mV) | at most 3 | 1.50 | 3.00 | 1.63 | met, no margin at ss_cold |
+| supply_step_shift (mV) | at most 3 | 1.50 | 2.63 | 0.56 | met |
+| offset_sigma_a, 30 samples (mV) | at most 8 | 2.85 | | | met |
+| offset_sigma_b, 30 samples (mV) | at most 8 | 3.65 | | | met |
+| trim_reach_positive (mV) | at least 50 | 57.1 | 65.0 | 55.4 | met |
+| trim_reach_negative (mV) | at least 50 | 60.1 | 68.3 | 57.7 | met |
+| trimmed_drift (mV) | at most 8 | 6.56 | 4.69 | 4.31 | met |
+| input_noise, .noise estimate (mV) | at most 1.5 | 1.12 | 1.09 | 1.16 | met |
+| power (uW) | at most 50 | 42.0 | | | met |
+| energy_per_trit, stretch (pJ) | at most 2 | 4.20 | 2.90 | 8.02 | missed, gates nothing |
+| bias_startup (us) | at most 10 | 3.28 | 3.87 | 2.62 | met |
 | bias_loop_stability (deg) | at least 45 | 82.1 | 83.7 | 79.3 | met |
 | logic_reset, unknown outputs | at most 0 | 0 | | | met |
 | power_up_early_trits (own row) | at most 0 | 0 | 0 | 0 | met |
 | ready_after_settling (own row) | at most 0 | 0 | 0 | 0 | met |
-| comparator_decisions (comparator.toml) | at most 0 | 0 | no value | 0 | open, missed at ss_cold |
+| comparator_decisions (comparator.toml) | at most 0 | 0 | 0 | 0 | met |
 | model_agreement, model_trit_error_rate | | | | | not built |
 | trim_logic, trim_logic_dies | | | | | not built |
 | flow_violations, flow_slack_slow, flow_slack_fast | | | | | not built |
@@ -60,16 +61,19 @@ are listed in `signoff/pending`.
 The comparator's own sign-off finds no DRC violation in the kit's KLayout deck
 or in Magic's full rules and an LVS match, and the planted layout fault (bit 0
 of the slice array drawn as a dummy) is caught by LVS. Its decide bench gives
-thresholds of -48.4, +1.6 and +46.1 mV at codes 0, 128 and 255 at tt and
--43.6, +1.4 and +41.6 mV at ff_hot, at the comparator's inputs, and stops at
-ss_cold at code 0 (-56 mV), where the low output has not fallen below 0.2 VDD
-45 ns after CLKC rises. The trimmed drift at tt, -40 C and 1.62 V comes from
-comparator B (-22.1 mV against its -15 mV target) while comparator A moves
-0.6 mV, and both comparators read +1.4 to +1.6 mV at mid-code, so the drawn
-comparator carries a systematic offset that moves with temperature.
+thresholds of -47.4, +1.4 and +45.1 mV at codes 0, 128 and 255 at tt,
+-54.4, +1.9 and +52.1 mV at ss_cold and -44.6, +0.4 and +42.6 mV at ff_hot,
+at the comparator's inputs. It meets the row at ss_cold because both devices
+of the trim bias's cascode stack are LVT, so the trim sums sit below the level
+that the low drain reaches at the read and no longer follow it down (note
+Drawn comparator misses its decisions at ss_cold). The same change brought the
+common-mode shift at ss_cold from 3.25 to 3.00 mV. The trimmed drift at tt,
+-40 C and 1.62 V comes from comparator B (-21.6 mV against its -15 mV target),
+and the drawn comparator reads +0.4 to +1.9 mV at mid-code, a systematic
+offset that moves with temperature.
 
-The trim words found by the pattern bench were 159 and 95 at tt, 159 and 101
-at ss_cold, and 163 and 95 at ff_hot (comparator A for +15 mV, comparator B
+The trim words found by the pattern bench were 159 and 95 at tt, 159 and 99
+at ss_cold, and 162 and 95 at ff_hot (comparator A for +15 mV, comparator B
 for -15 mV). The planted start-up fault (the injector's gate drawn on the
 wrong start-up node) is caught by bias_startup at every corner. The noise
 figure is an estimate from .noise: the comparator's input-referred density
@@ -77,9 +81,14 @@ through the window of its integration time, plus the kT/C frozen across the
 sampling capacitors and the tracking noise on the buses. One of its operating
 points converged only through ngspice's transient fallback, which signoff
 notes. The power_up bench ends before READY rises, so it shows that no trit
-reads valid during the ramp, not that trits decode afterwards, and its encoder
-runs in Icarus, which hides the registers' power-on state (see
-`signoff/pending`).
+reads valid during the ramp, not that trits decode afterwards. The pattern
+and power_up benches replay the RTL encoder in Icarus on the saved latch
+waveforms, which hides the registers' power-on state (see `signoff/pending`).
+
+Outside CI, ten fixed-seed mismatch samples of the front end at the four
+extremes of temperature and supply give a trimmed drift within 6.0 mV for
+nine dies and 9.75 mV for one, at -40 C and 1.62 V, and five samples give a
+common-mode shift of at most 1.75 mV at tt (doc/mismatch.rst).
 
 ## Use
 
@@ -134,40 +143,40 @@ scipy) and the cocotb bench of the trim search are not built yet.
 ## Run times
 
 Measured in the clean-clone run above, on 8 cores with `signoff run`
-scheduling the runs in parallel and both configurations running side by
-side. A run is one corner, one temperature and supply point, or one mismatch
-sample. Run lengths are wall time from a run's first file to its last, with
-eight runs at a time, so they overstate each run's CPU time alone (a pattern
-run took about 10 CPU minutes and a supply_step run about 7.5 when run by
-itself); the total CPU time is from `/usr/bin/time` around `.ci/run`.
+scheduling the runs in parallel and both configurations running side by side,
+sharing the cores (6 for `signoff/pastrit.toml`, 2 for
+`signoff/comparator.toml`). A run is one corner, one temperature and supply
+point, or one mismatch sample. Run lengths are wall time from a run's first
+file to its last, with up to eight runs at a time, so they overstate each
+run's CPU time alone; the total CPU time is from `/usr/bin/time` around
+`.ci/run`.
 
 | Bench | Runs | Longest run (min) | All runs (min) |
 |---|---|---|---|
-| pattern | 3 | 17.5 | 51.9 |
-| offset | 30 | 1.9 | 52.6 |
-| trim_range | 3 | 6.2 | 17.9 |
-| drift | 12 | 5.2 | 54.0 |
-| noise | 9 | 0.5 | 3.6 |
-| power | 3 | 3.6 | 10.8 |
-| common_mode | 3 | 9.8 | 28.4 |
-| supply_step | 3 | 12.4 | 36.7 |
+| pattern | 3 | 6.9 | 19.8 |
+| offset | 30 | 1.7 | 46.1 |
+| trim_range | 3 | 5.2 | 14.8 |
+| drift | 12 | 4.7 | 49.4 |
+| noise | 9 | 0.6 | 3.8 |
+| power | 3 | 3.9 | 11.5 |
+| common_mode | 3 | 7.8 | 22.8 |
+| supply_step | 3 | 10.5 | 29.9 |
 | startup | 3 | 0.2 | 0.6 |
-| power_up | 3 | 7.8 | 23.2 |
+| power_up | 3 | 3.1 | 8.8 |
 | stability | 3 | 0.0 | 0.1 |
 | logic_reset | 1 | 0.0 | 0.0 |
-| startup, planted fault | 6 | 0.1 | 0.3 |
-| decide (comparator.toml), extracted layout | 3 | 4.8 | 10.3 |
+| startup, planted fault | 6 | 0.1 | 0.4 |
+| decide (comparator.toml), extracted layout | 3 | 3.8 | 10.8 |
 | layout fault (comparator.toml) | 1 | 0.1 | 0.1 |
 
-The whole of `.ci/run` took 39.5 minutes of wall time and 273 CPU minutes,
-against 443 in the run before. The threshold staircases now run with a
-0.5 ns step and save only the latch outputs, the trim search takes one
-decision a bit, the common_mode and supply_step benches trim to +-28.5 mV
-alone, the searches take fewer steps, and the decide bench finds its
-thresholds in one transient a code. The run is still over the 200 CPU minutes
-planned, and the pattern and supply_step runs are over the 10-minute cap with
-eight runs at a time, so a machine with 2 cores would not finish within
-2 hours. The budget is an open item in `signoff/pending`.
+The whole of `.ci/run` took 36.7 minutes of wall time and 218 CPU minutes,
+against 273 in the run before. The pattern and power_up benches now replay
+the encoder in Icarus after the transient instead of co-simulating it, since
+any XSPICE instance makes ngspice reduce its truncation tolerance (trtol) to
+1 and take about 2.6 times the time points. The run is still over the
+200 CPU minutes planned, and the supply_step runs took 9.5 to 10.5 minutes
+with eight runs at a time, at the 10-minute cap. The budget is an open item
+in `signoff/pending`.
 
 ## Layout of the repository
 
