@@ -192,9 +192,12 @@ BIT0 to BIT7        24.0 to 65.4
 =================== ================
 
 After the decision the low output falls only through the pair into the
-continuous tail. The trim bias holds the trim sums below the level that the
-low drain reaches at the read (0.32 V at ss_cold, 0.25 V at tt and 0.16 V at
-ff_hot), so the trim sums and the slice nodes, with most of the wiring above,
-stay up while it falls. The worst low output at the read was 0.210, 0.276 and
-0.266 V at tt, ss_cold and ff_hot in the run before the clean-clone run, on
-the same drawing and bias.
+continuous tail. The trim bias holds the trim sums low (0.32 V at ss_cold,
+0.25 V at tt and 0.16 V at ff_hot, DC in reset), so the low drain meets them
+only near the end of its fall, and the trim sums and slice nodes, which carry
+most of the wiring above, move little. At ss_cold and code 0, 47 ns after
+CLKC, the low output and its drain read 0.247 V, SUMP 0.252 V (0.296 V at the
+clock edge) and the tail 0.218 V (a deck of the decide bench with a fixed
+difference 14 mV beyond the threshold). The worst low output at the read was
+0.210, 0.276 and 0.266 V at tt, ss_cold and ff_hot in the sign-off run made
+before the clean-clone run, on the same drawing and bias.

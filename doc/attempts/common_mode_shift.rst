@@ -127,8 +127,8 @@ Attempt 5
 
 Design: the drawn comparator of the third attempt with the trim bias's cascode
 stack made LVT (Comparator decisions on the drawn comparator, Attempt 5), so
-the trim sums sit 0.19 to 0.20 V lower and no longer follow a drain that falls
-below them after the decision.
+the trim sums sit 0.19 to 0.20 V lower and the drains meet them only near the
+end of their fall after the decision.
 
 Run: ``make signoff`` on that commit, before the clean-clone run (extracted
 comparators).

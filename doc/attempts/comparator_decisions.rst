@@ -95,8 +95,9 @@ Design: the drawn comparator of the third attempt, unchanged, with both
 devices of the trim bias's cascode stack (M15 and M16, and M51, the copy of
 M16 that senses the stack at start-up) made LVT. The trim sums then sit at
 0.32 V at ss_cold, 0.25 V at tt and 0.16 V at ff_hot (0.51, 0.45 and 0.37 V
-before, DC operating point of the comparator in reset), below the level that
-the low drain reaches at the read, so they no longer follow it down. The
+before, DC operating point of the comparator in reset), so the low drain meets
+them only near the end of its fall and they move little (SUMP from 0.296 to
+0.252 V while SN falls to 0.247 V by the read at ss_cold and code 0). The
 slices keep at least 4.8 kT/q across them at ff_hot, and their current drops
 1.8 % there and 2.3 % at ss_cold, which the trim search absorbs.
 
@@ -134,5 +135,6 @@ bench, so the next step is less wiring and load on SN, RN, DP and DN near the la
 rather than more devices on the outputs. Latch devices at twice the width,
 tried on the extracted netlist, stopped the staircase earlier, at -80 mV.
 
-Attempt 5 keeps the trim sums out of the low side's way instead. It changes
-the trim bias alone, so the drawing and its wiring stay as they were.
+Attempt 5 lowers the trim sums instead, so the low side drags far less charge
+with it. It changes the trim bias alone, so the drawing and its wiring stay as
+they were.

@@ -58,8 +58,11 @@ and schematic.
 
 The fix is in the trim bias. Both devices of its cascode stack (M15, M16, and
 M51, which senses the stack at start-up) are now LVT, so the trim sums sit at
-0.32 V at ss_cold instead of 0.51 V, below the level that the low drain reaches
-at the read, and the trim sum and bit nets stay up while the low side falls.
+0.32 V at ss_cold instead of 0.51 V (DC in reset). The low drain then meets
+them only near the end of its fall, so the trim sum and bit nets move little:
+at code 0, 47 ns after CLKC, SN and DP read 0.247 V and SUMP 0.252 V, against
+0.296 V at the clock edge (a deck of the decide bench at ss_cold with a fixed
+difference 14 mV beyond the threshold, extracted layout).
 The decide bench then meets the row at tt, ss_cold and ff_hot on the same
 drawing, with the low output at most 0.276 V at the read at ss_cold
 (``signoff run signoff/comparator.toml``, extracted layout).

@@ -64,9 +64,10 @@ of the slice array drawn as a dummy) is caught by LVS. Its decide bench gives
 thresholds of -47.4, +1.4 and +45.1 mV at codes 0, 128 and 255 at tt,
 -54.4, +1.9 and +52.1 mV at ss_cold and -44.6, +0.4 and +42.6 mV at ff_hot,
 at the comparator's inputs. It meets the row at ss_cold because both devices
-of the trim bias's cascode stack are LVT, so the trim sums sit below the level
-that the low drain reaches at the read and no longer follow it down (note
-Drawn comparator misses its decisions at ss_cold). The same change brought the
+of the trim bias's cascode stack are LVT, so the trim sums sit about 0.2 V
+lower and the low drain has little of the trim sums' and bit nets' charge to
+take with it on its way down (note Drawn comparator misses its decisions at
+ss_cold). The same change brought the
 common-mode shift at ss_cold from 3.25 to 3.00 mV. The trimmed drift at tt,
 -40 C and 1.62 V comes from comparator B (-21.6 mV against its -15 mV target),
 and the drawn comparator reads +0.4 to +1.9 mV at mid-code, a systematic
