@@ -101,6 +101,11 @@ Run the tests and the whole sign-off, as CI does:
 
     make ci
 
+Repeat the trimmed drift and the common-mode shift on fixed-seed mismatch
+samples, outside CI (`review/mismatch.toml`, recorded in `doc/mismatch.rst`):
+
+    make drift-mismatch common-mode-mismatch
+
 `make ci` builds the netlists, the comparator's layout and its extracted
 netlist, and the encoder from source, runs the Python and
 Icarus tests with pytest, and runs `signoff run` on `signoff/comparator.toml`
