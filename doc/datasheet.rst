@@ -198,6 +198,7 @@ only near the end of its fall, and the trim sums and slice nodes, which carry
 most of the wiring above, move little. At ss_cold and code 0, 47 ns after
 CLKC, the low output and its drain read 0.247 V, SUMP 0.252 V (0.296 V at the
 clock edge) and the tail 0.218 V (a deck of the decide bench with a fixed
-difference 14 mV beyond the threshold). The worst low output at the read was
-0.210, 0.276 and 0.266 V at tt, ss_cold and ff_hot in the sign-off run made
-before the clean-clone run, on the same drawing and bias.
+difference 14 mV beyond the threshold, on the clean-clone run's extracted
+netlist). The worst low output at the read was 0.210, 0.276 and 0.266 V at tt,
+ss_cold and ff_hot in the decide runs of the clean-clone run, extracted
+layout.

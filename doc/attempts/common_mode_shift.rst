@@ -130,8 +130,9 @@ stack made LVT (Comparator decisions on the drawn comparator, Attempt 5), so
 the trim sums sit 0.19 to 0.20 V lower and the drains meet them only near the
 end of their fall after the decision.
 
-Run: ``make signoff`` on that commit, before the clean-clone run (extracted
-comparators).
+Run: ``make signoff`` on commit 906cca8, before the clean-clone run of
+commit e03f3a6 (extracted comparators). The clean-clone run gave the same
+figures except 1.63 mV at ff_hot.
 
 ============================ =============== =============== ===============
 Figure (mV)                  tt              ss_cold         ff_hot

@@ -101,8 +101,10 @@ them only near the end of its fall and they move little (SUMP from 0.296 to
 slices keep at least 4.8 kT/q across them at ff_hot, and their current drops
 1.8 % there and 2.3 % at ss_cold, which the trim search absorbs.
 
-Run: ``signoff run signoff/comparator.toml`` (extracted layout), and before it
-the bench's deck at ss_cold with the stack devices changed.
+Run: ``signoff run signoff/comparator.toml`` on commit 906cca8 and in the
+clean-clone run of commit e03f3a6, which gave the same figures (extracted
+layout), and before them the bench's deck at ss_cold with the stack devices
+changed.
 
 The row is met at the three corners, with no wrong or late decision.
 
