@@ -85,8 +85,8 @@ def trim_bias(path):
     # vbc
     # the stack runs at eight times the unit density's current so that the cascode
     # gates' drain kicks settle within a few periods instead of pumping VBC for microseconds;
-    # both stack devices are lvt, so the trim sums sit below the level that the low drain
-    # reaches at the read and stay out of its way after a decision (0.32 V at ss_cold)
+    # both stack devices are lvt, so the trim sums sit about 0.2 V lower (0.32 V at ss_cold)
+    # and the low drain meets them only near the end of its fall after a decision
     s.mos(PFET, "VBC", "VP", "VDD", "VDD", 32, 4, 16, "four i_n", "M14")
     s.mos(NFET_LVT, "VBC", "VBC", "STACK", "VSS", 32, 0.5, 8, "lvt, one threshold step under the cascode vgs", "M15")
     s.mos(NFET_LVT, "STACK", "STACK", "VSS", "VSS", 16, 1, 8, "sets the cascode source margin", "M16")
