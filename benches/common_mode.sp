@@ -31,6 +31,7 @@ while cm_index < 2
   alterparam shift = $&cm_shift
   reset
   tran 0.2n 200n
+  source benches/lib/swaps.ngs
   * read just ahead of the clock edge, before the comparators kick the buses
   let clock_low = 0.1 * slot_vdd
   meas tran edge when v(xfe.clkc)=$&clock_low rise=2

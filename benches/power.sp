@@ -58,8 +58,9 @@ rlinen linen_source linen 1k
 .csparam vdd_value = {vdd}
 
 .control
-save i(vdd) i(vvcm) v(vcm_source)
+save i(vdd) i(vvcm) v(vcm_source) v(xfe.mux_a) v(clk)
 tran 0.2n 2300n
+source benches/lib/swaps.ngs
 let supply_power = -i(vdd) * vdd_value
 let reference_power = abs(v(vcm_source) * i(vvcm))
 meas tran supply_uw avg supply_power from=300n to=2300n

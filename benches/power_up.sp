@@ -83,8 +83,9 @@ xcascode_reference probe_reference vbc_reference unit_reference 0 sky130_fd_pr__
 xslice_reference unit_reference vbt_reference 0 0 sky130_fd_pr__nfet_01v8 l=7.9 w=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .control
-save i(vprobe_fe) i(vprobe_reference) v(clk) v(rstb) v(qa) v(qa_n) v(qb) v(qb_n) v(deca) v(decb) v(ready)
+save i(vprobe_fe) i(vprobe_reference) v(clk) v(rstb) v(qa) v(qa_n) v(qb) v(qb_n) v(deca) v(decb) v(ready) v(xfe.mux_a)
 tran 2n 5u 0 10n uic
+wrdata swaps.txt v(xfe.mux_a) v(clk)
 let trim = -i(vprobe_fe)
 let trim_reference = -i(vprobe_reference)
 wrdata power_up.txt trim trim_reference

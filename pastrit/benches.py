@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from pastrit import encoder, pattern
+from pastrit import encoder, pattern, swaps
 from pastrit.spice import ROOT, SimulationError, require, run, signoff_files
 
 PERIOD = 100e-9
@@ -40,6 +40,16 @@ echo "code_b = $&sar_code_b"
     return int(code_a), int(code_b)
 
 
+def fresh(folder):
+    """Removes the swap record of an earlier run, since every transient appends to it."""
+    (folder / swaps.FILE).unlink(missing_ok=True)
+
+
+def print_swaps(folder):
+    for name, value in swaps.figures(folder / swaps.FILE).items():
+        print(f"{name} = {value}")
+
+
 def line_sources(trits):
     """Lines driven through 1 kohm, each symbol starting on a falling clock edge."""
     levels = [0] * WARMUP + list(trits) + [0]
@@ -66,6 +76,7 @@ def pattern_bench():
     if not encoder.PROGRAM.is_file():
         raise SimulationError(f"missing {encoder.PROGRAM}: run make first")
     sent = pattern.read(PATTERN)
+    fresh(folder)
     code_a, code_b = trim(folder, header, netlist)
     print(f"code_a = {code_a}")
     print(f"code_b = {code_b}")
@@ -78,8 +89,9 @@ def pattern_bench():
 alterparam codea = {code_a}
 alterparam codeb = {code_b}
 reset
-save {inputs}
+save {inputs} v(xfe.mux_a)
 tran 1n {stop:g}
+source benches/lib/swaps.ngs
 wrdata encoder_inputs.txt {inputs}
 .endc"""
     run(folder, "pattern", deck("pattern of 100 symbols", header, netlist, body))
@@ -109,6 +121,7 @@ wrdata encoder_inputs.txt {inputs}
     print(f"edge_disagreements = {disagreements}")
     print(f"errors = {errors}")
     print(f"symbols = {symbols}")
+    print_swaps(folder)
 
 
 def trimmed_error(threshold_a, threshold_b, target=TARGET):
@@ -124,6 +137,7 @@ def drift_bench():
     from its value after 2 us of clocking, a small part of the drift limit.
     """
     header, netlist, folder = signoff_files()
+    fresh(folder)
     # later cards win over the header's, so the trim runs at the trim conditions
     code_a, code_b = trim(folder, header, netlist, conditions=".temp 27\n.param vdd=1.8\n")
     print(f"code_a = {code_a}")
@@ -154,6 +168,7 @@ echo "threshold_b_other = $&th_result3"
     print(f"threshold_a_mv = {1e3 * threshold_a:.4f}")
     print(f"threshold_b_mv = {1e3 * threshold_b:.4f}")
     print(f"error_mv = {1e3 * trimmed_error(threshold_a, threshold_b):.4f}")
+    print_swaps(folder)
 
 
 def main(argv=None):

@@ -5,7 +5,7 @@ import os
 import pathlib
 import sys
 
-from pastrit import encoder
+from pastrit import encoder, swaps
 from pastrit.spice import SimulationError, read_columns
 
 BAND = 0.05
@@ -113,10 +113,14 @@ def power_up(folder, supply):
     replayed = encoder.replay(input_time, columns, supply, folder)
     instants = trit_instants(start, stop)
     invalid = [flag for _, _, flag in replayed.sample(instants, PERIOD)]
-    return {
+    figures = {
         "early_trits": early_trits(instants, invalid, settled),
         "valid_trits": early_trits(instants, invalid, float("inf")),
     }
+
+    # below the operating supply the select means nothing, so swaps count from the ramp's end
+    figures.update(swaps.figures(folder / swaps.FILE, start=ramp_end))
+    return figures
 
 
 def main(argv=None):

@@ -79,7 +79,7 @@ def test_first_high_finds_the_rising_edge_only():
     assert first_high(time, [1.8 - v for v in ready], 0.9, 0, 10e-6) == pytest.approx(6e-6)
 
 
-def power_up_file(path, final, reference=30e-9, ready_at=2.95e-6, clock_stop=6e-6):
+def power_up_file(path, final, reference=30e-9, ready_at=2.95e-6, clock_stop=6e-6, planted=()):
     time, trim = exponential(final, 2.5e-6, 0.5e-6, stop=6e-6)
     rows = [f"{t} {current} {t} {reference}\n" for t, current in zip(time, trim)]
     (path / "power_up.txt").write_text("".join(rows))
@@ -96,6 +96,12 @@ def power_up_file(path, final, reference=30e-9, ready_at=2.95e-6, clock_stop=6e-
             for index, t in enumerate(time)]
     (path / "encoder_inputs.txt").write_text("\n".join(rows) + "\n")
 
+    # network select swapping 5 ns after each falling edge, and at each planted instant
+    swaps = [edge + 5e-9 for edge in np.arange(100e-9, clock_stop, 100e-9)] + list(planted)
+    select = np.where(np.array([sum(1 for swap in swaps if swap <= t) for t in time]) % 2, 0.0, 1.8)
+    rows = [f"{t:.9e} {level:.4f} {t:.9e} {edge:.4f}" for t, level, edge in zip(time, select, clock)]
+    (path / "swaps.txt").write_text("\n".join(rows) + "\n")
+
 
 def test_power_up_counts_valid_trits_before_the_slice_current_settles(tmp_path):
     power_up_file(tmp_path, 30e-9)
@@ -103,6 +109,17 @@ def test_power_up_counts_valid_trits_before_the_slice_current_settles(tmp_path):
     # trits registered at 3.02, 3.12, ... 4.92 us are valid, and those before 4.0 us early
     assert figures["valid_trits"] == 20
     assert figures["early_trits"] == 10
+
+
+def test_power_up_counts_swaps_from_the_end_of_the_ramp(tmp_path):
+    power_up_file(tmp_path, 30e-9)
+    figures = power_up(tmp_path, 1.8)
+    assert figures["swaps_rising"] == 0
+    assert figures["swaps_falling"] == 40
+    power_up_file(tmp_path, 30e-9, planted=[1.553e-6, 3.053e-6])
+    figures = power_up(tmp_path, 1.8)
+    assert figures["swaps_rising"] == 1
+    assert figures["swaps_falling"] == 40
 
 
 def test_power_up_counts_every_valid_trit_when_the_current_never_comes_up(tmp_path):

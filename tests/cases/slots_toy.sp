@@ -41,6 +41,13 @@ vdeca deca 0 pulse(0 {decided} 64.5n 1n 1n 34n 100n)
 vdecb decb 0 pulse(0 {decided} 64.5n 1n 1n 34n 100n)
 rqa qa 0 1meg
 rqb qb 0 1meg
+* clock, and the network select inside xfe, which swaps 5 ns after each falling edge
+.param swap_delay=5n
+vclk clk 0 pulse(0 {vdd} 49.5n 1n 1n 49n 100n)
+.subckt select_toy ground
+vmux mux_a ground pulse({vdd} 0 {99.5n+swap_delay} 1n 1n 99n 200n)
+.ends
+xfe 0 select_toy
 .control
 @RUN@
 .endc

@@ -49,19 +49,6 @@ class Logic:
         s.mos(PFET, mid, a, "VDD", "VDD", 2 * WP, L, reason="nor stack, double width")
         s.mos(PFET, y, b, mid, "VDD", 2 * WP, L, reason="nor stack, double width")
 
-    def tgate(self, a, y, gn, gp, reason):
-        self.s.mos(NFET, y, gn, a, "VSS", WN, L, reason=reason)
-        self.s.mos(PFET, y, gp, a, "VDD", WP, L, reason="pass gate pmos")
-
-    def tinv(self, a, y, en, en_n, reason):
-        s = self.s
-        pm = self.net("tp")
-        nm = self.net("tn")
-        s.mos(PFET, pm, a, "VDD", "VDD", WP, L, reason=reason)
-        s.mos(PFET, y, en_n, pm, "VDD", WP, L, reason="keeper enable")
-        s.mos(NFET, y, en, nm, "VSS", WN, L, reason="keeper enable")
-        s.mos(NFET, nm, a, "VSS", "VSS", WN, L, reason="keeper pull-down")
-
     # starved inverter into a long restoring inverter, non-inverting
     def delay(self, a, y, reason=None):
         s = self.s
@@ -108,13 +95,11 @@ def phase_gen(path):
     g.inv("rst", "rstb_i")
 
     # divide by two, toggles on the falling clkc edge
-    g.tgate("sel_n", "m1", "ck", "ck_n", "master input")
-    g.nor("m1", "rst", "m2", "master, cleared by reset")
-    g.tinv("m2", "m1", "ck_n", "ck", "master keeper")
-    g.tgate("m2", "s1", "ck_n", "ck", "slave input")
-    g.nand("s1", "rstb_i", "sel", "slave, set by reset")
-    g.tinv("sel", "s1", "ck", "ck_n", "slave keeper")
-    g.inv("sel", "sel_n", reason="toggle feedback")
+    # the kit's flop takes one clock and makes its own phases, so the toggle
+    # cannot race through at the rising edge as with ck and ck_n one inverter apart
+    s.standard_cell("dfrtn_1", [(-90, -20, "ck"), (-90, 0, "sel"), (-90, 20, "rstb_i"), (90, -20, "sel_n")],
+                    "divider, falling-edge flop cleared by reset")
+    g.inv("sel_n", "sel", reason="toggle feedback, sel high in reset")
 
     # select chain, sel high = network a compared
     chain = ["sel"]
