@@ -105,6 +105,9 @@ review: all
 	signoff sim review/pastrit_review.toml bias_probe --corner ss_cold
 	signoff sim review/pastrit_review.toml supply_slot --corner ss_cold
 	signoff sim review/pastrit_review.toml supply_trace --corner ss_cold
+	signoff sim review/phase_gen_corners.toml phase_edges --corner tt,ss_cold,ff_hot
+	signoff sim review/phase_gen_corners.toml phase_gen_long -j 2 \
+	  --corner tt,ss_cold,ff_hot,ss_cold_high_supply,ff_hot_low_supply,ss_cold_rc_low,ff_hot_rc_high
 
 # trimmed drift over mismatch, at the four extremes of temperature and supply,
 # and the common-mode shift over mismatch; doc/mismatch.rst records both

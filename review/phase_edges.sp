@@ -1,6 +1,7 @@
 * phase_edges: phase generator edges after the falling clock edges, both networks on its outputs
 
 vdd vdd 0 {vdd}
+.param periods=5
 .include review/phase_load.spice
 
 .csparam half = {vdd/2}

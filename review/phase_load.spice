@@ -6,7 +6,6 @@ rlinep vdd linep 1k
 rlinen linen 0 1k
 
 * clock and reset as in the whole-circuit benches
-.param periods=4
 vclk clk_source 0 pulse(0 {vdd} 49.5n 1n 1n 49n 100n {periods})
 rclk clk_source clk 50
 vrst rstb_source 0 pwl(0 0 20n 0 21n {vdd})

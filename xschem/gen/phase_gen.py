@@ -95,8 +95,9 @@ def phase_gen(path):
     g.inv("rst", "rstb_i")
 
     # divide by two, toggles on the falling clkc edge
-    # the kit's flop takes one clock and makes its own phases, so the toggle
-    # cannot race through at the rising edge as with ck and ck_n one inverter apart
+    # the kit's flop makes both clock phases inside the cell from one lightly
+    # loaded input; a flop on ck and ck_n, which also drives the clkc driver,
+    # raced through at the rising edge
     s.standard_cell("dfrtn_1", [(-90, -20, "ck"), (-90, 0, "sel"), (-90, 20, "rstb_i"), (90, -20, "sel_n")],
                     "divider, falling-edge flop cleared by reset")
     g.inv("sel_n", "sel", reason="toggle feedback, sel high in reset")
