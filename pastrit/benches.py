@@ -90,7 +90,7 @@ alterparam codea = {code_a}
 alterparam codeb = {code_b}
 reset
 save {inputs} v(xfe.mux_a)
-tran 1n {stop:g}
+tran 0.5n {stop:g}
 source benches/lib/swaps.ngs
 wrdata encoder_inputs.txt {inputs}
 .endc"""
