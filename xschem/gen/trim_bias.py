@@ -2,7 +2,9 @@ from sheet import NFET, NFET_LVT, PFET, Sheet, target
 
 R1_L = 360
 R2_L = 1650
-R4_L = 2340
+R4_L = 3340
+M74_W = 5
+M74_L = 0.5
 
 # start-up pull-up, devices in series
 PULL_UP_STAGES = 4
@@ -107,26 +109,21 @@ def trim_bias(path):
     inverter(s, "TDN", "TD", "ready buffer", ["M64", "M65"])
 
     # supply detector
-    # sok rises once the branch carries i_n, half its sink, which needs vdd above a vgs
-    # plus i_n r4; i_n r4 is ptat and free of the resistor corner, so it offsets the fall
-    # of the vgs with temperature and the trip stays near 1.5 v at every corner
-    s.mos(PFET, "SREF", "VP", "VDD", "VDD", 2, 4, 1, "quarter i_n for the detector sinks", "M70")
-    s.mos(NFET, "SREF", "SREF", "VSS", "VSS", 1, 4, 1, "detector sink diode", "M71")
-    s.mos(PFET, "SA", "SA", "VDD", "VDD", 4, 4, 4, "vgs of the trip point", "M72")
-    s.resistor("SA", "SB", "VSS", R4_L, "ir of the trip point, same type as r1", "R4")
-    s.mos(NFET, "SB", "SREF", "VSS", "VSS", 8, 4, 8, "two i_n", "M73")
-    s.mos(PFET, "SOK", "SA", "VDD", "VDD", 1, 4, 1, "a quarter of the branch", "M74")
-    s.mos(NFET, "SOK", "SREF", "VSS", "VSS", 1, 4, 1, "against a quarter i_n", "M75")
+    # m74 sees the supply on its source against sg, which is i_n on r4 from ground, so its
+    # gm is not degenerated, and the trip is a vsg plus a ptat drop free of the resistor corner
+    s.mos(PFET, "SG", "VP", "VDD", "VDD", 8, 4, 4, "i_n into the trip resistor", "M70")
+    s.resistor("SG", "VSS", "VSS", R4_L, "ptat part of the trip, same type as r1", "R4")
+    s.mim("SG", "VSS", 22, 22, "holds sg while vp lags a falling supply", "C6")
+    s.mos(PFET, "SOK", "SG", "VDD", "VDD", M74_W, M74_L, 1, "vsg of the trip, small gate so sg follows", "M74")
+    s.mos(NFET, "SOK", "VBN", "VSS", "VSS", 2, 4, 2, "two i_n, two vbn units", "M75")
 
-    # the bias sinks carry nothing while the core is off, so a current that needs no
-    # bias holds sok low then; 3 to 8 na from a weak pull-up raise the trip by 25 to 35 mv
-    # the pull-up is one long device, because a stack of four left the
-    # power-up bench without a first time step at ff_hot
-    s.mos(PFET, "SH", "VSS", "VDD", "VDD", 0.42, 20, 1, "weak pull-up, no bias", "M76")
-    s.mos(NFET, "SH", "SH", "VSS", "VSS", 16, 1, 16, None, "M77")
-    # at l 20 this device left the start-up bench without an operating point at ss_cold
-    s.mos(NFET, "SOK", "SH", "VSS", "VSS", 0.42, 8, 1, "holds sok low without bias", "M78")
-    inverter(s, "SLOW", "SOK", "supply below the trip point", ["M79", "M80"])
+    # hysteresis: a second unit joins the sink while the supply reads low, which also
+    # pulls sok down as soon as slow starts to rise
+    s.mos(NFET, "SOK", "SLOW", "SX", "VSS", 0.42, 0.15, 1, "hysteresis switch", "M77")
+    s.mos(NFET, "SX", "VBN", "VSS", "VSS", 0.42, 4, 1, "about 0.4 i_n", "M76")
+
+    nand(s, "SLOW", "SOK", "UP", "SN", "supply low, or the core off and sg at ground",
+         ["M79", "M80", "M85", "M86"])
     s.mos(NFET, "TD", "SLOW", "VSS", "VSS", 0.42, 0.15, 1, "clears the delay while the supply is low", "M81")
 
     # su and slow also gate the output, because the delay capacitor can keep a junction
