@@ -29,8 +29,9 @@ SUPPLY_LOW = 1.62
 SUPPLY_HIGH = 1.98
 SYMBOLS_AFTER = 20
 
-# lowest static supply at which the front end still decodes the +-30 mV symbols
-DECODE_FLOOR = {"tt": 1.55, "ss_cold": 1.55, "ff_hot": 1.55}
+# lowest static supply at which the front end still decodes the +-30 mV symbols; ss_cold is
+# measured, tt and ff_hot take the 1.55 V that a falling supply misread at tt, until measured
+DECODE_FLOOR = {"tt": 1.55, "ss_cold": 1.535, "ff_hot": 1.55}
 
 
 def dip_lines(trits):

@@ -2,7 +2,7 @@ from sheet import NFET, NFET_LVT, PFET, Sheet, target
 
 R1_L = 360
 R2_L = 1650
-R4_L = 3340
+R4_L = 3290
 M74_W = 5
 M74_L = 0.5
 
@@ -112,15 +112,15 @@ def trim_bias(path):
     # m74 sees the supply on its source against sg, which is i_n on r4 from ground, so its
     # gm is not degenerated, and the trip is a vsg plus a ptat drop free of the resistor corner
     s.mos(PFET, "SG", "VP", "VDD", "VDD", 8, 4, 4, "i_n into the trip resistor", "M70")
+    s.mim("SG", "VSS", 12, 12, "holds sg through the current dip of a falling supply", "C6")
     s.resistor("SG", "VSS", "VSS", R4_L, "ptat part of the trip, same type as r1", "R4")
-    s.mim("SG", "VSS", 22, 22, "holds sg while vp lags a falling supply", "C6")
     s.mos(PFET, "SOK", "SG", "VDD", "VDD", M74_W, M74_L, 1, "vsg of the trip, small gate so sg follows", "M74")
     s.mos(NFET, "SOK", "VBN", "VSS", "VSS", 2, 4, 2, "two i_n, two vbn units", "M75")
 
     # hysteresis: a second unit joins the sink while the supply reads low, which also
     # pulls sok down as soon as slow starts to rise
     s.mos(NFET, "SOK", "SLOW", "SX", "VSS", 0.42, 0.15, 1, "hysteresis switch", "M77")
-    s.mos(NFET, "SX", "VBN", "VSS", "VSS", 0.42, 4, 1, "about 0.4 i_n", "M76")
+    s.mos(NFET, "SX", "VBN", "VSS", "VSS", 0.42, 8, 1, "about 0.2 i_n", "M76")
 
     nand(s, "SLOW", "SOK", "UP", "SN", "supply low, or the core off and sg at ground",
          ["M79", "M80", "M85", "M86"])
