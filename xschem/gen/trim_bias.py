@@ -112,7 +112,7 @@ def trim_bias(path):
     # m74 sees the supply on its source against sg, which is i_n on r4 from ground, so its
     # gm is not degenerated, and the trip is a vsg plus a ptat drop free of the resistor corner
     s.mos(PFET, "SG", "VP", "VDD", "VDD", 8, 4, 4, "i_n into the trip resistor", "M70")
-    s.mim("SG", "VSS", 12, 12, "holds sg through the current dip of a falling supply", "C6")
+    s.mim("SG", "VSS", 9, 9, "holds sg through the current dip of a falling supply", "C6")
     s.resistor("SG", "VSS", "VSS", R4_L, "ptat part of the trip, same type as r1", "R4")
     s.mos(PFET, "SOK", "SG", "VDD", "VDD", M74_W, M74_L, 1, "vsg of the trip, small gate so sg follows", "M74")
     s.mos(NFET, "SOK", "VBN", "VSS", "VSS", 2, 4, 2, "two i_n, two vbn units", "M75")
