@@ -3,8 +3,6 @@ from sheet import NFET, NFET_LVT, PFET, Sheet, target
 R1_L = 360
 R2_L = 1650
 R4_L = 3290
-M74_W = 5
-M74_L = 0.5
 
 # start-up pull-up, devices in series
 PULL_UP_STAGES = 4
@@ -109,12 +107,13 @@ def trim_bias(path):
     inverter(s, "TDN", "TD", "ready buffer", ["M64", "M65"])
 
     # supply detector
-    # m74 sees the supply on its source against sg, which is i_n on r4 from ground, so its
-    # gm is not degenerated, and the trip is a vsg plus a ptat drop free of the resistor corner
+    # m74 has the supply on its source and sg, i_n on r4 to ground, on its gate, so no
+    # resistor degenerates it; the trip is its vsg plus a ptat drop that is nearly free of
+    # the resistor corner
     s.mos(PFET, "SG", "VP", "VDD", "VDD", 8, 4, 4, "i_n into the trip resistor", "M70")
     s.mim("SG", "VSS", 9, 9, "holds sg through the current dip of a falling supply", "C6")
     s.resistor("SG", "VSS", "VSS", R4_L, "ptat part of the trip, same type as r1", "R4")
-    s.mos(PFET, "SOK", "SG", "VDD", "VDD", M74_W, M74_L, 1, "vsg of the trip, small gate so sg follows", "M74")
+    s.mos(PFET, "SOK", "SG", "VDD", "VDD", 5, 0.5, 1, "vsg of the trip, weak inversion at 2 i_n", "M74")
     s.mos(NFET, "SOK", "VBN", "VSS", "VSS", 2, 4, 2, "two i_n, two vbn units", "M75")
 
     # hysteresis: a second unit joins the sink while the supply reads low, which also
