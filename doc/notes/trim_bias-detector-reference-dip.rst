@@ -23,7 +23,7 @@ ramp at ff_hot, 0.9 us before the currents settled, because the ready delay
 charges from a copy of the overshooting core current.
 
 C6 is now 9 by 9 um (about 0.16 pF, a time constant near 0.6 us). The falling
-delay is 55 to 81 ns over the corners, and READY comes after the currents have
+delay is 72 to 82 ns over the corners (55 to 66 ns with 0.29 pF), and READY comes after the currents have
 settled at every corner of the start-up bench (see the supply detector note).
 
 The figures come from the detector_trip review deck of the trim bias alone,
