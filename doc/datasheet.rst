@@ -64,13 +64,16 @@ INVALID = (QA and QA_N) or (QB and QB_N) or not DEC_A or not DEC_B or not
 READY, and it forces both trit outputs low. Either comparator may hold the
 positive threshold.
 
-READY comes from the trim bias. It rises 3.7 to 8.6 us after a 1 us supply
-ramp (ff_hot to ss_cold, startup bench, schematic), once the core current is
+READY comes from the trim bias. It rises 6.6 us after a 1 us supply ramp at
+tt and 4.3 us at ff_hot (startup bench, schematic), once the core current is
 present, both the slice gate bias VBT and the cascode bias VBC carry at least
-0.85 of their final currents, and the supply is above the trip point of the
-bias's supply detector (1.51 to 1.53 V over the corners). It falls at once
-when any of these is lost. During a slow supply ramp (100 us) READY rises at
-1.59 to 1.60 V at tt and ff_hot, and just after the ramp at ss_cold.
+0.85 of their final currents, and the supply is above the rising trip point of
+the bias's supply detector (1.54 to 1.60 V over the corners, 8 to 12 mV above
+its falling trip). At ss_cold, at 1.62 V, it rises more than 9.9 us after the
+ramp. READY falls when any of these is lost, and 72 to 82 ns after the supply
+falls through the falling trip (1.53 to 1.60 V) at 0.5 V/us. During a slow
+supply ramp (100 us) READY rises at 1.64 V at tt, 1.62 V at ff_hot, and 3.7 us
+after the ramp at ss_cold.
 DEC alone cannot flag a front end below its supply range, because the latches
 and DEC read decided at supplies where the sampling networks do not yet work.
 

@@ -15,7 +15,7 @@ a branch current through R4 itself, whose slope of 0.1 uA/V against the supply
 left READY 0.29 us behind the trip on a fast fall.
 
 SOK and UP drive a NAND whose output is SLOW, so SLOW also stays high while
-the core is off and SG sits at ground. While SLOW is high, M77 adds M76 (about
+the core is off and SG sits at ground. While SLOW is high, M90 adds M89 (about
 0.2 i_n) to the sink, which raises the rising trip by 8 to 12 mV and pulls SOK
 down as soon as SLOW starts to rise on a falling supply. C6 (9 by 9 um) holds
 SG while the PMOS mirrors lose current on a falling supply, and is small

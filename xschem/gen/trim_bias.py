@@ -118,8 +118,8 @@ def trim_bias(path):
 
     # hysteresis: a second unit joins the sink while the supply reads low, which also
     # pulls sok down as soon as slow starts to rise
-    s.mos(NFET, "SOK", "SLOW", "SX", "VSS", 0.42, 0.15, 1, "hysteresis switch", "M77")
-    s.mos(NFET, "SX", "VBN", "VSS", "VSS", 0.42, 8, 1, "about 0.2 i_n", "M76")
+    s.mos(NFET, "SOK", "SLOW", "SX", "VSS", 0.42, 0.15, 1, "hysteresis switch", "M90")
+    s.mos(NFET, "SX", "VBN", "VSS", "VSS", 0.42, 8, 1, "about 0.2 i_n", "M89")
 
     nand(s, "SLOW", "SOK", "UP", "SN", "supply low, or the core off and sg at ground",
          ["M79", "M80", "M85", "M86"])
