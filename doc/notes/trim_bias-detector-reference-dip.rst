@@ -17,14 +17,15 @@ low until the core had settled. With 1 pF (a time constant of 3.7 us) the
 detector read the supply good through the overshoot at tt, and READY rose
 before the tail and slice currents had settled (ready_before_settled 2). At
 ss_cold, with only 30 to 40 mV between the trip and the 1.62 V supply, SG
-kept the integrated overshoot for so long that the detector released 7.5 us
+kept the integrated overshoot for so long that the detector released 6.5 us
 after the ramp. With 0.29 pF READY still rose 1.86 us after the power-down
 ramp at ff_hot, 0.9 us before the currents settled, because the ready delay
 charges from a copy of the overshooting core current.
 
 C6 is now 9 by 9 um (about 0.16 pF, a time constant near 0.6 us). The falling
-delay is 72 to 82 ns over the corners (55 to 66 ns with 0.29 pF), and READY comes after the currents have
-settled at every corner of the start-up bench (see the supply detector note).
+delay is 72 to 82 ns over the corners, against 55 to 66 ns with 0.29 pF, and
+READY comes after the currents have settled at every corner of the start-up
+bench (see the supply detector note).
 
 The figures come from the detector_trip review deck of the trim bias alone,
 the start-up bench and transients of the start-up bench's deck with the

@@ -69,9 +69,9 @@ READY after the power-down    6.13   none     4.09
 
 At ss_cold READY does not rise within the bench's 9.9 us window after either
 fast ramp. The supply is 1.62 V there, 40 mV above the rising trip, so the
-detector releases only once SG is within that margin of its final value,
-about 7 us after the ramp, and the ready delay, charged by a quarter of the
-cold core current, adds about 6 us. On the 100 us ramp READY rises 3.65 us
+detector releases only once SG is within that margin of its final value
+(6.7 us after the ramp in a transient with C6 at 0.29 pF), and the ready
+delay, charged by a quarter of the cold core current, adds about 6 us. On the 100 us ramp READY rises 3.65 us
 after the ramp ends. This is later than the 8.2 us of the previous detector
 and is left open.
 
