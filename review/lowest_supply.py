@@ -188,7 +188,7 @@ def point_body(code_a, code_b):
         lines += [f"alter vlevelp_even dc = {even / 2:g}", f"alter vleveln_even dc = {-even / 2:g}",
                   f"alter vlevelp_odd dc = {odd / 2:g}", f"alter vleveln_odd dc = {-odd / 2:g}",
                   f"tran 0.2n {SYMBOL_PERIODS * PERIOD:g}", f"wrdata symbols_{name}.txt {saved}"]
-    lines += ["let th_center = vector(4)"]
+    lines += ["setplot const", "let th_center = vector(4)"]
     lines += [f"let th_center[{index}] = {value:g}"
               for index, value in enumerate((benches.TARGET, benches.TARGET, -benches.TARGET, -benches.TARGET))]
     lines += [f"let th_span = {SPAN:g}", f"let th_steps = {STEPS}", f"let th_warmup = {WARMUP_PERIODS}",
@@ -259,8 +259,8 @@ def lowest_decoding(results, top=TRIM_SUPPLY_MV):
 
 
 def find_level(measure_at, start=START_MV, step=STEP_MV, floor=FLOOR_MV, top=TRIM_SUPPLY_MV,
-               resolution=RESOLUTION_MV):
-    """Steps down from start until two supplies in a row fail, then halves the last gap down to resolution."""
+               resolution=RESOLUTION_MV, failures=2):
+    """Steps down from start until failures supplies in a row fail, then halves the last gap down to resolution."""
     results = {}
 
     def decodes(supply):
@@ -272,7 +272,7 @@ def find_level(measure_at, start=START_MV, step=STEP_MV, floor=FLOOR_MV, top=TRI
     supply = start
     if decodes(supply):
         failed = 0
-        while failed < 2 and supply - step >= floor:
+        while failed < failures and supply - step >= floor:
             supply -= step
             failed = 0 if decodes(supply) else failed + 1
     else:
@@ -334,7 +334,9 @@ def describe(point):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m review.lowest_supply")
-    parser.add_argument("--no-pattern", action="store_true", help="skip the short pattern runs at the edge")
+    parser.add_argument("--step", type=int, default=STEP_MV, help="coarse supply step (mV)")
+    parser.add_argument("--failures", type=int, default=2, help="failing supplies in a row that end the coarse steps")
+    parser.add_argument("--pattern", action="store_true", help="short pattern runs at the level and just below it")
     arguments = parser.parse_args(argv)
     try:
         header, netlist, folder = signoff_files()
@@ -344,7 +346,8 @@ def main(argv=None):
         print(f"code_b = {code_b}")
 
         level, below, results = find_level(
-            lambda supply: measure(folder, header, netlist, code_a, code_b, supply))
+            lambda supply: measure(folder, header, netlist, code_a, code_b, supply),
+            step=arguments.step, failures=arguments.failures)
         print("supply   A via B  A via A  B via B  B via A (mV)  decision A, B (ns)  READY at end (V)")
         for supply in sorted(results, reverse=True):
             print(describe(results[supply]))
@@ -355,7 +358,7 @@ def main(argv=None):
                    for value in (point.decision_a, point.decision_b)]
         print(f"slowest_decision_decoding_ns = {1e9 * max(decided):.2f}")
 
-        if not arguments.no_pattern and below is not None:
+        if arguments.pattern and below is not None:
             for name, supply in (("level", level), ("below", below)):
                 symbols, errors, errors_ready_held = pattern_errors(folder, header, netlist, code_a, code_b, supply)
                 print(f"pattern_symbols_{name} = {symbols}")

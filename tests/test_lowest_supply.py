@@ -216,3 +216,17 @@ def test_supply_override_and_control():
     assert "alterparam codea = 159" in body and "alterparam codeb = 95" in body
     assert body.index("wrdata symbols_alternate.txt") < body.index("source benches/lib/threshold.ngs")
     assert "alter vlevelp_odd dc = -0.015" in body
+    # the staircase reads its settings from the const plot, not from the last transient
+    assert body.index("setplot const") < body.index("let th_center")
+
+
+def test_wide_steps_with_one_failure():
+    visited = []
+
+    def measure(supply):
+        visited.append(supply)
+        return Fake(supply >= 1447)
+
+    level, below, _ = ls.find_level(measure, step=40, failures=1)
+    assert (level, below) == (1450, 1445)
+    assert sorted(visited) == [1420, 1440, 1445, 1450, 1460, 1500, 1540, 1580, 1620, 1800]
