@@ -332,11 +332,20 @@ def describe(point):
             f"{nanoseconds(point.decision_b)}  ready {ready}  {verdict}")
 
 
+def millivolt_list(text):
+    values = [int(field) for field in text.split(",")]
+    if any(not FLOOR_MV <= value <= TRIM_SUPPLY_MV for value in values):
+        raise argparse.ArgumentTypeError(f"supplies must lie within {FLOOR_MV} to {TRIM_SUPPLY_MV} mV")
+    return values
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m review.lowest_supply")
     parser.add_argument("--step", type=int, default=STEP_MV, help="coarse supply step (mV)")
     parser.add_argument("--failures", type=int, default=2, help="failing supplies in a row that end the coarse steps")
     parser.add_argument("--pattern", action="store_true", help="short pattern runs at the level and just below it")
+    parser.add_argument("--supplies", type=millivolt_list, help="these supplies (mV) only, in place of the search")
+    parser.add_argument("--pattern-at", type=millivolt_list, default=[], help="short pattern runs at these supplies (mV)")
     arguments = parser.parse_args(argv)
     try:
         header, netlist, folder = signoff_files()
@@ -345,25 +354,34 @@ def main(argv=None):
         print(f"code_a = {code_a}")
         print(f"code_b = {code_b}")
 
-        level, below, results = find_level(
-            lambda supply: measure(folder, header, netlist, code_a, code_b, supply),
-            step=arguments.step, failures=arguments.failures)
+        def measure_at(supply):
+            return measure(folder, header, netlist, code_a, code_b, supply)
+
+        patterns = list(arguments.pattern_at)
+        if arguments.supplies:
+            results = {supply: measure_at(supply) for supply in arguments.supplies}
+        else:
+            level, below, results = find_level(measure_at, step=arguments.step, failures=arguments.failures)
+            if arguments.pattern and below is not None:
+                patterns += [level, below]
+
         print("supply   A via B  A via A  B via B  B via A (mV)  decision A, B (ns)  READY at end (V)")
         for supply in sorted(results, reverse=True):
             print(describe(results[supply]))
-        print(f"lowest_supply_v = {level / 1000:.3f}")
-        if below is not None:
-            print(f"failing_supply_v = {below / 1000:.3f}")
+        if not arguments.supplies:
+            print(f"lowest_supply_v = {level / 1000:.3f}")
+            if below is not None:
+                print(f"failing_supply_v = {below / 1000:.3f}")
         decided = [value for point in results.values() if point.decodes
                    for value in (point.decision_a, point.decision_b)]
-        print(f"slowest_decision_decoding_ns = {1e9 * max(decided):.2f}")
+        if decided:
+            print(f"slowest_decision_decoding_ns = {1e9 * max(decided):.2f}")
 
-        if arguments.pattern and below is not None:
-            for name, supply in (("level", level), ("below", below)):
-                symbols, errors, errors_ready_held = pattern_errors(folder, header, netlist, code_a, code_b, supply)
-                print(f"pattern_symbols_{name} = {symbols}")
-                print(f"pattern_errors_{name} = {errors}")
-                print(f"pattern_errors_ready_held_{name} = {errors_ready_held}")
+        for supply in patterns:
+            symbols, errors, errors_ready_held = pattern_errors(folder, header, netlist, code_a, code_b, supply)
+            print(f"pattern_symbols_{supply} = {symbols}")
+            print(f"pattern_errors_{supply} = {errors}")
+            print(f"pattern_errors_ready_held_{supply} = {errors_ready_held}")
     except (SimulationError, ValueError) as failure:
         print(f"lowest_supply: {failure}", file=sys.stderr)
         return 1

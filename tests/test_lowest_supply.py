@@ -230,3 +230,10 @@ def test_wide_steps_with_one_failure():
     level, below, _ = ls.find_level(measure, step=40, failures=1)
     assert (level, below) == (1450, 1445)
     assert sorted(visited) == [1420, 1440, 1445, 1450, 1460, 1500, 1540, 1580, 1620, 1800]
+
+
+def test_supply_lists():
+    assert ls.millivolt_list("1590,1585") == [1590, 1585]
+    for text in ("1590,abc", "1.59", "2000"):
+        with pytest.raises((ValueError, ls.argparse.ArgumentTypeError)):
+            ls.millivolt_list(text)
