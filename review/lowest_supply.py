@@ -1,11 +1,4 @@
-"""Lowest static supply at which the front end still decodes, at one corner.
-
-Both comparators are trimmed at 1.8 V and the corner's process and
-temperature. The trim words are then kept while the supply is held at static
-values below 1.62 V, and at each one both thresholds are taken through both
-networks and the comparators' decision times are read on +-30 mV and 0
-symbols.
-"""
+"""Lowest static supply at which the front end still decodes, with the trim words of 1.8 V."""
 
 import argparse
 import dataclasses
