@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from pastrit import encoder, pattern
+from pastrit import encoder, pattern, swaps
 from pastrit.spice import ROOT, SimulationError, read_columns
 
 PERIOD = 100e-9
@@ -29,9 +29,9 @@ SUPPLY_LOW = 1.62
 SUPPLY_HIGH = 1.98
 SYMBOLS_AFTER = 20
 
-# lowest static supply at which the front end still decodes the +-30 mV symbols; ss_cold is
-# measured, tt and ff_hot take the 1.55 V that a falling supply misread at tt, until measured
-DECODE_FLOOR = {"tt": 1.55, "ss_cold": 1.535, "ff_hot": 1.55}
+# lowest static supply at which the front end still decodes the +-30 mV symbols, from the
+# lowest_supply review run
+DECODE_FLOOR = {"tt": 1.43, "ss_cold": 1.535, "ff_hot": 1.325}
 
 
 def dip_lines(trits):
@@ -166,6 +166,8 @@ def post(folder, corner):
     print(f"ready_rise_us = {ready_return * 1e6:.4f}")
     print(f"ready_rise_v = {np.interp(ready_return, time, supply):.4f}")
     for name, value in counts.items():
+        print(f"{name} = {value}")
+    for name, value in swaps.figures(folder / swaps.FILE).items():
         print(f"{name} = {value}")
 
 

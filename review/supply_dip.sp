@@ -13,9 +13,10 @@ vdd vdd 0 pwl(0 1.8 1.5u 1.8 2.5u 1.3 3.5u 1.3 4.5u 1.8)
 .param codea=160 codeb=97
 
 .control
-save v(clk) v(rstb) v(qa) v(qa_n) v(qb) v(qb_n) v(deca) v(decb) v(ready) v(vdd)
+save v(xfe.mux_a) v(clk) v(rstb) v(qa) v(qa_n) v(qb) v(qb_n) v(deca) v(decb) v(ready) v(vdd)
 tran 1n 16.5u
 wrdata encoder_inputs.txt v(clk) v(rstb) v(qa) v(qa_n) v(qb) v(qb_n) v(deca) v(decb) v(ready)
 wrdata supply.txt v(vdd)
+source benches/lib/swaps.ngs
 .endc
 .end

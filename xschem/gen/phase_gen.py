@@ -49,6 +49,19 @@ class Logic:
         s.mos(PFET, mid, a, "VDD", "VDD", 2 * WP, L, reason="nor stack, double width")
         s.mos(PFET, y, b, mid, "VDD", 2 * WP, L, reason="nor stack, double width")
 
+    def tgate(self, a, y, gn, gp, reason):
+        self.s.mos(NFET, y, gn, a, "VSS", WN, L, reason=reason)
+        self.s.mos(PFET, y, gp, a, "VDD", WP, L, reason="pass gate pmos")
+
+    def tinv(self, a, y, en, en_n, reason):
+        s = self.s
+        pm = self.net("tp")
+        nm = self.net("tn")
+        s.mos(PFET, pm, a, "VDD", "VDD", WP, L, reason=reason)
+        s.mos(PFET, y, en_n, pm, "VDD", WP, L, reason="keeper enable")
+        s.mos(NFET, y, en, nm, "VSS", WN, L, reason="keeper enable")
+        s.mos(NFET, nm, a, "VSS", "VSS", WN, L, reason="keeper pull-down")
+
     # starved inverter into a long restoring inverter, non-inverting
     def delay(self, a, y, reason=None):
         s = self.s
@@ -94,13 +107,29 @@ def phase_gen(path):
     g.inv("RSTB", "rst", reason="reset buffer")
     g.inv("rst", "rstb_i")
 
-    # divide by two, toggles on the falling clkc edge
-    # the kit's flop makes both clock phases inside the cell from one lightly
-    # loaded input; a flop on ck and ck_n, which also drives the clkc driver,
-    # raced through at the rising edge
-    s.standard_cell("dfrtn_1", [(-90, -20, "ck"), (-90, 0, "sel"), (-90, 20, "rstb_i"), (90, -20, "sel_n")],
-                    "divider, falling-edge flop cleared by reset")
-    g.inv("sel_n", "sel", reason="toggle feedback, sel high in reset")
+    # divide by two on non-overlapping phases, toggles after the falling clkc edge
+    # each latch opens only once the other's phase has been low for a delay cell, so
+    # no clock overlap and no unresolved solver step can carry the toggle through both
+    g.nor("ck_n", "slave_late", "master_open", "master phase, after the slave has closed")
+    g.delay("master_open", "master_late", "non-overlap gap")
+    g.nor("ck", "master_late", "slave_open", "slave phase, after the master has closed")
+    g.delay("slave_open", "slave_late", "non-overlap gap")
+
+    g.inv("master_open", "master_shut", reason="master phase complement")
+    g.inv("slave_open", "slave_shut", reason="slave phase complement")
+
+    # master takes a2, three cells behind sel, so its input holds well past the toggle
+    g.tgate("a2", "m1", "master_open", "master_shut", "master input")
+    g.s.mos(NFET, "VSS", "m1", "VSS", "VSS", 1, 1, reason="storage, about 9 ff against switch feedthrough")
+    g.nand("m1", "rstb_i", "m2", "master, set by reset")
+    g.tinv("m2", "m1", "master_shut", "master_open", "master keeper")
+
+    # slave, sel high in reset
+    g.tgate("m2", "s1", "slave_open", "slave_shut", "slave input")
+    g.s.mos(NFET, "VSS", "s1", "VSS", "VSS", 1, 1, reason="storage, about 9 ff against switch feedthrough")
+    g.nor("s1", "rst", "sel_n", "slave, cleared by reset")
+    g.tinv("sel_n", "s1", "slave_shut", "slave_open", "slave keeper")
+    g.inv("sel_n", "sel", reason="toggle feedback")
 
     # select chain, sel high = network a compared
     chain = ["sel"]

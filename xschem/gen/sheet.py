@@ -95,12 +95,6 @@ class Sheet:
             f"W={width} L={length} model=res_generic_m1 mult=1",
             [(0, -30, plus), (0, 30, minus)], reason)
 
-    # a cell of sky130_fd_sc_hd, on the cell's supply pins VPWR, VPB, VGND and VNB
-    def standard_cell(self, cell, pins, reason, name=None, at=None):
-        return self.device(
-            f"sky130_stdcells/{cell}.sym", name or self.name("X"), self.place(at),
-            "VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__", pins, reason)
-
     def load(self, net, value, name=None, at=None):
         return self.device(
             "capa.sym", name or self.name("CW"), self.place(at), f"m=1 value={value}",
