@@ -1,8 +1,9 @@
 * supply_dip: whole front end through a supply dip of 1.8 to 1.3 V and back, clock running
 
-* the dip starts from 1.8 V at every corner, so the clock, reset and trim word
-* sources are set to 1.8 V as well; LINEP rides on the supply node, LINEN on ground
-.param vdd=1.8
+* the dip starts from 1.8 V at every corner, so the clock, reset, trim word and
+* VCM sources are set to 1.8 V as well; signoff appends the corner's vdd after the
+* deck, so it is set again in the control block; LINEP rides on the supply node,
+* LINEN on ground
 vdd vdd 0 pwl(0 1.8 1.5u 1.8 2.5u 1.3 3.5u 1.3 4.5u 1.8)
 .include benches/lib/front_end.spice
 .include benches/lib/reference.spice
@@ -13,6 +14,8 @@ vdd vdd 0 pwl(0 1.8 1.5u 1.8 2.5u 1.3 3.5u 1.3 4.5u 1.8)
 .param codea=160 codeb=97
 
 .control
+alterparam vdd = 1.8
+reset
 save v(xfe.mux_a) v(clk) v(rstb) v(qa) v(qa_n) v(qb) v(qb_n) v(deca) v(decb) v(ready) v(vdd)
 tran 1n 16.5u
 wrdata encoder_inputs.txt v(clk) v(rstb) v(qa) v(qa_n) v(qb) v(qb_n) v(deca) v(decb) v(ready)

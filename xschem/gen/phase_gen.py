@@ -124,8 +124,12 @@ def phase_gen(path):
     g.nand("m1", "rstb_i", "m2", "master, set by reset")
     g.tinv("m2", "m1", "master_shut", "master_open", "master keeper")
 
+    # the slave's storage shares its charge with the node that drives it as it opens,
+    # so the keeper's input is kept apart from the slave's
+    g.nand("m1", "rstb_i", "m_out", "master output to the slave")
+
     # slave, sel high in reset
-    g.tgate("m2", "s1", "slave_open", "slave_shut", "slave input")
+    g.tgate("m_out", "s1", "slave_open", "slave_shut", "slave input")
     g.s.mos(NFET, "VSS", "s1", "VSS", "VSS", 1, 1, reason="storage, about 9 ff against switch feedthrough")
     g.nor("s1", "rst", "sel_n", "slave, cleared by reset")
     g.tinv("sel_n", "s1", "slave_shut", "slave_open", "slave keeper")
