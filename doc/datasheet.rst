@@ -65,12 +65,13 @@ READY, and it forces both trit outputs low. Either comparator may hold the
 positive threshold.
 
 READY comes from the trim bias. It rises 6.6 us after a 1 us supply ramp at
-tt and 4.3 us at ff_hot (startup bench, schematic), once the core current is
+tt and 4.3 us at ff_hot (startup bench, schematic, clean-clone run of commit
+902d93a), once the core current is
 present, both the slice gate bias VBT and the cascode bias VBC carry at least
 0.85 of their final currents, and the supply is above the rising trip point of
 the bias's supply detector (1.54 to 1.60 V over the corners, 8 to 12 mV above
 its falling trip). At ss_cold, at 1.62 V, it rises more than 9.9 us after the
-ramp. READY falls when any of these is lost, and 72 to 82 ns after the supply
+ramp, which is listed as open. READY falls when any of these is lost, and 72 to 82 ns after the supply
 falls through the falling trip (1.53 to 1.60 V) at 0.5 V/us. During a slow
 supply ramp (100 us) READY rises at 1.64 V at tt, 1.62 V at ff_hot, and 3.7 us
 after the ramp at ss_cold.

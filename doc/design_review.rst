@@ -345,6 +345,67 @@ repeated since unless a figure names a later run.
        cascode stack, on the mended deck). Output pull-downs that were tried
        for the comparator decisions raised it to 0.47 and 0.50 mV and were
        not kept (note Output pull-downs, tried and not kept).
+   * - R43
+     - A 200-symbol whole-front-end transient at tt swapped the networks at
+       rising clock edges, inside comparisons, and read 2 of 200 trits wrong.
+       The divider's clock and its complement came one inverter apart, and
+       its slave node flipped within one solver step of about 330 ps.
+     - serious
+     - The divider is a master latch and a slave latch on non-overlapping
+       phases, each opening one delay cell after the other has closed, with
+       about 9 fF on each storage node and a separate master output to the
+       slave. The kit's flop and the kit's latches were tried first and not
+       kept, because their state did not survive the whole-circuit time steps
+       (note Missed divider toggles in the pattern transient). Every
+       whole-circuit bench counts the network swaps against CLK and fails on
+       one at a rising edge.
+     - the rising-swap rows of pattern, offset, trim_range, drift, power,
+       common_mode, supply_step and power_up; the phase_gen_long review run
+       of 2,000 periods at the three corners and the four crossed corners;
+       the pattern transient's deck at tt with each divider and solver
+       setting; phase_edges at tt, ss_cold and ff_hot.
+     - Met. In the clean-clone run of commit 902d93a none of the 60 runs of
+       the whole-circuit benches swapped at a rising edge, and every falling
+       edge in them (22 to 156 a run) carried exactly one swap. Pattern: 0
+       errors of 100 at tt, ss_cold and ff_hot; trimmed_drift at its worst
+       condition (tt, -40 C, 1.62 V): 6.38 mV. The phase generator alone swapped once after every
+       falling edge and never at a rising edge over 2,000 periods at all
+       seven corners (@LONG@). The pattern transient with the kit's flop
+       missed 1 to 5 of 102 to 104 toggles at the 0.5 and 1 ns steps; the
+       final divider missed none at either step with no more time points,
+       so no maximum step is set for it. The phase edges after the falling
+       clock edge come 1.1 to 1.4 ns later at tt and ff_hot and 2.9 ns later
+       at ss_cold, in the same order (note Phase generator divider racing at
+       the rising edge).
+   * - R44
+     - With VDD falling from 1.8 to 1.3 V in 1 us at tt, READY fell 0.29 us
+       and about 150 mV after the detector's trip, at 1.353 V, and two trits
+       registered valid and wrong at 1.50 and 1.40 V.
+     - serious
+     - A supply detector whose PMOS has the supply on its source and a PTAT
+       reference (the core current on a resistor of the core's type) on its
+       gate, compared with two core currents, with hysteresis and a NAND
+       that also holds it low while the core is off (note Supply detector).
+       Its falling trip lies above the lowest static supply at which the
+       front end decodes, found at each corner.
+     - the lowest_supply review run at tt, ss_cold and ff_hot; the
+       detector_trip review deck at five corners; the supply_dip review run
+       at tt, ss_cold and ff_hot; bias_startup, ready_after_settling and
+       power_up_early_trits.
+     - Met. The front end decodes down to 1.43 V at tt, 1.535 V at ss_cold
+       and 1.325 V at ff_hot (static supply, schematic with extracted
+       comparators). The rising trip is 1.541 to 1.603 V and the falling
+       trip 1.528 to 1.595 V over the corners, with 8 to 12 mV of
+       hysteresis, and READY falls 72 to 82 ns after the falling trip at
+       0.5 V/us. In the supply dip READY fell at 1.509, 1.530 and 1.520 V,
+       INVALID stayed high through the dip, no trit read valid below the
+       floor, and all symbols after READY's return decoded (note Supply dip
+       through the whole front end). Eight trits at each corner were
+       sampled while the supply moved within its range, and three of them
+       read wrong; that is the supply slope of R45, counted apart. READY
+       comes later after a fast ramp at ss_cold than before (not within the
+       start-up bench's 9.9 us window, against 8.2 us), and is listed as
+       pending.
 
 Crossed corners of the trim bias
 --------------------------------
@@ -367,38 +428,38 @@ counted from the end of each ramp.
      - ready_before_settled
      - phase margin (deg)
    * - ss, 1.98 V, -40 C, R and C high
-     - 3.51
-     - 7.71
-     - -16.5
-     - 1
+     - 3.72
+     - 8.92
+     - -13.96
+     - 0
      - 83.5
    * - ff, 1.62 V, 125 C, R and C low
-     - 2.82
-     - 5.02
-     - -2.57
+     - 3.13
+     - 6.13
+     - -0.46
      - 0
      - 79.5
    * - ss, 1.62 V, -40 C, R and C low
-     - 3.16
-     - 5.86
-     - -0.99
+     - 3.28
+     - 7.68
+     - 2.55
      - 0
      - 82.1
    * - ff, 1.98 V, 125 C, R and C high
-     - 3.40
-     - 6.10
-     - -18.9
+     - 3.58
+     - 7.18
+     - -17.65
      - 0
      - 80.7
 
 bias_startup (10 us) and bias_loop_stability (45 degrees) hold at every
-crossed corner. At ss with 1.98 V and -40 C, READY rises on the 100 us ramp
-before the tail and slice currents come within 5 % of their final values
-(0.45 us before, at 1.65 V against 1.66 V, in an earlier run). On the ramp the
-currents keep rising with the supply, so with a final supply of 1.98 V they
-settle above 1.62 V, and a supply detector whose trip point must stay below
-1.62 V cannot wait for them. The ready_after_settling row is met at the three
-locked corners.
+crossed corner. The start-up columns come from the startup bench with the
+present supply detector (note Supply detector), and the phase margins from the
+stability bench with the earlier detector, which is outside the Vgs/R loop.
+With the earlier detector READY rose on the 100 us ramp at ss with 1.98 V and
+-40 C before the tail and slice currents came within 5 % of their final values
+(ready_before_settled 1). With the present detector READY rises after them at
+all four corners, and the cause was not traced further.
 
 Crossed corners of the comparator and the front end
 ---------------------------------------------------

@@ -1,19 +1,14 @@
-* phase_gen_long: network swaps of the phase generator alone over 2,000 periods, 1,000 at each time step
+* phase_gen_long: network swaps of the phase generator alone over 2,000 periods
 
 vdd vdd 0 {vdd}
-.param periods=1001
+.param periods=2001
 .include review/phase_load.spice
 
-* the two time steps of the whole-circuit decks, staircase and pattern
+* the longest step of the pattern and staircase transients is 0.5 ns; 1 ns is
+* the step at which the kit's flop missed toggles
 .control
 save v(mux_a) v(clk)
-tran 0.5n 100.1u
+tran 1n 200.1u
 wrdata swaps.txt v(mux_a) v(clk)
-reset
-save v(mux_a) v(clk)
-tran 1n 100.1u
-set appendwrite
-wrdata swaps.txt v(mux_a) v(clk)
-unset appendwrite
 .endc
 .end

@@ -146,3 +146,27 @@ The row is met at every corner, at ss_cold with no margin at the search's
 0.25 mV resolution. The trim sums that followed the low drain down in every
 comparison were part of the movement, and the remaining movement at +200 mV
 at ss_cold is still the injection shrinking by about a tenth.
+
+Later run, not an attempt
+-------------------------
+
+Design: the present front end after the network-swap and supply-detector work
+(divider on non-overlapping phases, supply detector of the note Supply
+detector). Nothing in it was aimed at this row.
+
+Run: the clean-clone run of commit 902d93a (extracted comparators).
+
+============================ =============== =============== ===============
+Figure (mV)                  tt              ss_cold         ff_hot
+============================ =============== =============== ===============
+A at -200 and +200 mV        +1.625, -1.0    +1.75, -3.125   +1.5, +0.25
+B at -200 and +200 mV        -1.125, +0.75   -0.375, +2.625  -1.25, +1.5
+shift_mv                     1.625           3.125           1.5
+============================ =============== =============== ===============
+
+The row is missed at ss_cold by one step of the search (0.125 mV), again on
+comparator A at +200 mV. The phase edges after the falling clock edge come
+2.9 ns later at ss_cold with the new divider, which shortens the tracking
+before the comparison from 11.1 to 8.2 ns, and the supply detector hangs two
+VBN units on the tail bias. Which of the two moved the row was not isolated,
+and the row is listed as pending.

@@ -46,15 +46,19 @@ kit latches, non-overlapping        0.5 ns      0          0         24,108
 kit latches, non-overlapping, xmu   1 ns        0          0         16,918
 transistor latches, non-overlapping 1 ns        0          0         16,587
 transistor latches, non-overlapping 0.5 ns      0          0         24,176
+the same, separate master output    1 ns        0          0         16,568
+the same, separate master output    0.5 ns      0          0         24,150
 ==================================  ==========  =========  ========  ===========
 
 A shorter step or a tighter charge tolerance cleared the misses but costs 1.5
 to 2.3 times the time points in every whole-circuit bench, against a CPU budget
 that is already exceeded. The divider is therefore built from the project's
 own transistors, master and slave on non-overlapping phases with about 9 fF on
-each storage node (note Phase generator divider racing at the rising edge). It
-toggled at every falling edge at both time steps with no more time points than
-the kit's flop, so no maximum step or tolerance is set for the divider. The
+each storage node and a separate master output to the slave (notes Phase
+generator divider racing at the rising edge, and Divider master flipped by the
+opening slave). It toggled at every falling edge at both time steps with no
+more time points than the kit's flop, so no maximum step or tolerance is set
+for the divider. The
 pattern transient runs at 0.5 ns, as the staircases do, which cost 433 CPU
 seconds against 430 at 1 ns with the kit's flop. The whole-circuit benches
 print the swaps at falling edges and the falling edges without exactly one swap

@@ -12,3 +12,6 @@ pull-up.
 
 The failure came from the start-up bench at ss_cold, and the cause was found
 on an operating point of trim_bias alone at zero supply, both on the schematic.
+
+The detector and hold devices that this note describes were later replaced by
+the detector of the note Supply detector, which has no bias-free hold.

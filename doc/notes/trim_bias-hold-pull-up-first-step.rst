@@ -18,3 +18,6 @@ review. With the hold device at L 8 um every start-up and power-up run starts.
 
 The failure came from the power_up bench at ff_hot, and the variants were run
 from the same deck, all on the schematic.
+
+The detector and hold devices that this note describes were later replaced by
+the detector of the note Supply detector, which has no bias-free hold.

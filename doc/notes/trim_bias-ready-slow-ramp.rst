@@ -44,3 +44,6 @@ READY after the 100 us ramp   -11.4  0.55     -19.7
 
 Times are in microseconds from the end of each ramp. The figures come from the
 start-up bench at the three corners, on the schematic.
+
+The detector and hold devices that this note describes were later replaced by
+the detector of the note Supply detector, which has no bias-free hold.

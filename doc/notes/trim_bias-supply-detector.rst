@@ -44,11 +44,11 @@ stays below 1.62 V at every corner, 17 mV below it at ss_cold_rc_low. The
 resistor corner sets most of the spread (see the note on the resistor
 corners).
 
-The lowest static supply at which the front end still decodes is 1.535 V at
-ss_cold (lowest_supply review run, extracted comparators), below the falling
-trip there, and READY falls within 10 ns of the supply passing it. tt and
-ff_hot had not been measured, and a falling supply misread below about 1.55 V
-at tt, which READY follows by 80 ns.
+The lowest static supply at which the front end still decodes is 1.43 V at
+tt, 1.535 V at ss_cold and 1.325 V at ff_hot (note Lowest supply at which the
+front end decodes), below the falling trip at every corner. At ss_cold, where
+the margin is smallest, READY falls within 10 ns of the supply passing that
+level on a fall of 0.5 V/us (note Supply dip through the whole front end).
 
 While the supply is good the detector draws i_n in R4 and 2 i_n through M74,
 about 0.54 uA at tt. It replaces the previous branch, its quarter-current

@@ -17,3 +17,6 @@ sweeps of trim_bias alone with and without it, at the three corners).
 
 The figures come from an operating point of trim_bias alone at ss_cold, on the
 schematic.
+
+The detector and hold devices that this note describes were later replaced by
+the detector of the note Supply detector, which has no bias-free hold.
