@@ -108,6 +108,12 @@ review: all
 	signoff sim review/phase_gen_corners.toml phase_edges --corner tt,ss_cold,ff_hot
 	signoff sim review/phase_gen_corners.toml phase_gen_long -j 2 \
 	  --corner tt,ss_cold,ff_hot,ss_cold_high_supply,ff_hot_low_supply,ss_cold_rc_low,ff_hot_rc_high
+	signoff sim review/trim_bias_corners.toml detector_trip \
+	  --corner tt,ss_cold,ff_hot,ss_cold_rc_low,ff_hot_rc_high
+	signoff sim review/lowest_supply.toml lowest_supply --corner tt
+	signoff sim review/lowest_supply.toml lowest_supply --corner ss_cold
+	signoff sim review/lowest_supply.toml lowest_supply_wide --corner ff_hot
+	signoff sim review/supply_dip.toml supply_dip --corner tt,ss_cold,ff_hot -j 3
 
 # trimmed drift over mismatch, at the four extremes of temperature and supply,
 # and the common-mode shift over mismatch; doc/mismatch.rst records both

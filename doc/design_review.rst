@@ -306,6 +306,9 @@ repeated since unless a figure names a later run.
        generator.
      - reading the schematics; every bench on the drawn cells.
      - Open. Four cells are still written by the generators in xschem/gen.
+       The phase generator's divider stays in the project's own
+       transistors, because the kit's flop and latches lost their state at
+       the whole-circuit time steps (R43).
    * - R21
      - Slice nodes that do not refill in reset make the injection follow
        temperature.

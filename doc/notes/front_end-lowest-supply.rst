@@ -177,3 +177,6 @@ at tt, and the lowest_supply_wide bench (40 mV steps) gave ff_hot. The fixed
 line check at 1.56, 1.58 and 1.60 V is the lowest_supply_probe deck at tt.
 Every run trimmed afresh and found the same words at its corner. The supply
 detector is the one in trim_bias at the time of the runs.
+
+These runs were made on the front end of commit 95add21, with the earlier
+divider and supply detector, and were not repeated with the present ones.

@@ -32,8 +32,8 @@ schematic, in transistors. Each cell is the worst value over that corner's
 conditions (temperature and supply where the row sets them). Rows marked open
 are listed in `signoff/pending`. `signoff/comparator.toml` ends SIGNOFF PASS.
 `signoff/pastrit.toml` ended SIGNOFF FAIL in that run, on common_mode_shift at
-ss_cold, which is now listed in `signoff/pending`, so the same figures end
-SIGNOFF OPEN.
+ss_cold, which is now listed in `signoff/pending`, so the same figures would
+end SIGNOFF OPEN. The run was not repeated after that change to the list.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
