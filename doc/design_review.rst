@@ -372,8 +372,8 @@ repeated since unless a figure names a later run.
        edge in them (22 to 156 a run) carried exactly one swap. Pattern: 0
        errors of 100 at tt, ss_cold and ff_hot; trimmed_drift at its worst
        condition (tt, -40 C, 1.62 V): 6.38 mV. The phase generator alone swapped once after every
-       falling edge and never at a rising edge over 2,000 periods at all
-       seven corners (@LONG@). The pattern transient with the kit's flop
+       falling edge and never at a rising edge over 2,000 periods at a 1 ns
+       step at all seven corners (note Phase generator over 2,000 periods). The pattern transient with the kit's flop
        missed 1 to 5 of 102 to 104 toggles at the 0.5 and 1 ns steps; the
        final divider missed none at either step with no more time points,
        so no maximum step is set for it. The phase edges after the falling

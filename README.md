@@ -78,7 +78,10 @@ rising clock edge. The phase generator's divider is a master latch and a slave
 latch on non-overlapping phases (note Phase generator divider racing at the
 rising edge). The kit's standard-cell flop and latches were tried for it and
 not kept, because their state did not survive the whole-circuit time steps
-(note Missed divider toggles in the pattern transient). @SWAPS@
+(note Missed divider toggles in the pattern transient). In the clean-clone run none of the 60 whole-circuit runs swapped at a rising
+edge, and every falling edge carried exactly one swap. The phase generator
+alone did the same over 2,000 periods at a 1 ns step at the three locked and
+the four crossed corners (note Phase generator over 2,000 periods).
 
 The trim bias's supply detector trips at 1.541 to 1.603 V on a rising supply
 and 8 to 12 mV lower on a falling one over the locked and crossed corners, and
