@@ -400,7 +400,8 @@ repeated since unless a figure names a later run.
        comparators). The rising trip is 1.541 to 1.603 V and the falling
        trip 1.528 to 1.595 V over the corners, with 8 to 12 mV of
        hysteresis, and READY falls 72 to 82 ns after the falling trip at
-       0.5 V/us. In the supply dip READY fell at 1.509, 1.530 and 1.520 V,
+       0.5 V/us (detector_trip review runs on the trim bias of commit
+       69ced0b, schematic; supply dip runs of commit 902d93a). In the supply dip READY fell at 1.509, 1.530 and 1.520 V,
        INVALID stayed high through the dip, no trit read valid below the
        floor, and all symbols after READY's return decoded (note Supply dip
        through the whole front end). Eight trits at each corner were

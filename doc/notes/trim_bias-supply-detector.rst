@@ -77,4 +77,7 @@ and is left open.
 
 The trip figures come from the detector_trip review deck of the trim bias
 alone at the corners of the trim bias's crossed-corner review configuration,
-and the start-up figures from the start-up bench, all on the schematic.
+run on the trim bias of commit 69ced0b (later commits rename devices and move
+comments only), and the start-up figures from the start-up bench, all on the
+schematic. The start-up bench of the clean-clone run of commit 902d93a gave
+the same start-up figures.
