@@ -79,15 +79,27 @@ DEC alone cannot flag a front end below its supply range, because the latches
 and DEC read decided at supplies where the sampling networks do not yet work.
 
 A line step that arrives after the tops are released reads as data. A step on
-the VDD pin alone is a supply disturbance, judged by the supply_step bench
-against a 3 mV threshold shift.
+the VDD pin alone that lands in the comparison phase is a supply disturbance,
+judged by the supply_step bench against a 3 mV threshold shift. A VDD edge
+that arrives shortly before a network's tops are released moves that symbol's
+threshold by more than 3 mV, and no bound is given for it.
 
 Production trim
 ---------------
 
-Each comparator's threshold is set by its trim word,
+Each comparator's threshold is set by its trim word. The law
 threshold(code) = [Vos + 2 n kT/q atanh(dI/Itail)] / alpha with
-dI = Iu (2 code - 255). The tester runs these steps at 27 C and 1.8 V:
+dI = Iu (2 code - 255) gives the trim's average slope, 0.363 mV a code at tt
+between code 0 (-47.4 mV) and code 255 (+45.2 mV). The code steps are not
+equal. The largest is at the mid-code carry, 4.25 mV from code 127 to 128,
+and bits 0 and 1 move the threshold by 0.12 and 0.13 mV, a third and a fifth
+of their binary weight. Near the trim targets one code moves the threshold by
+2.8 mV (95 to 96) and 2.3 mV (159 to 160), which sets the trim's resolution
+there. These figures come from the extracted comparator alone on its
+top-level instance line at tt, with the buses driven through 1 kohm, in runs
+outside CI and the review target, the last two with the code changing every
+period. The threshold of a given code is therefore found by the search below
+and not computed from the law. The tester runs these steps at 27 C and 1.8 V:
 
 1. Apply VDD, VCM and CLK, hold RSTB low for at least 10 us after VDD
    settles, so that the bias has started, then release it.
