@@ -16,6 +16,7 @@ WINDOWS = {
     "slow_ramp": (30e-6, 130e-6, 140e-6),
 }
 POWER_UP = (0.0, 2e-6, 5e-6)
+READY_START = (1e-6, 30e-6)
 PERIOD = 100e-9
 CAPTURE = 20e-9
 
@@ -123,11 +124,30 @@ def power_up(folder, supply):
     return figures
 
 
+def ready(folder, supply):
+    """READY after the supply ramp of the ready_start bench, and the detector nodes at its end.
+
+    A die on which READY has not risen by the end of the run counts as missing."""
+    time, (vdd, ready_level, trim, casc, slow, su, delay) = read_columns(
+        folder / "ready_start.txt", 7)
+    ramp_end, stop = READY_START
+    if not time or time[-1] < stop * (1 - 1e-6):
+        raise SimulationError(f"the record ends before {stop * 1e6:g} us")
+    raised = first_high(time, ready_level, 0.5 * supply, ramp_end, stop)
+    figures = {
+        "ready_us": (raised - ramp_end) * 1e6,
+        "ready_missing": int(raised == float("inf")),
+    }
+    for name, values in (("trim", trim), ("casc", casc), ("slow", slow), ("su", su), ("td", delay)):
+        figures[f"{name}_end_v"] = value_at(time, values, stop)
+    return figures
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    benches = {"ramps": ramps, "power_up": power_up}
+    benches = {"ramps": ramps, "power_up": power_up, "ready": ready}
     if len(argv) != 1 or argv[0] not in benches:
-        print("usage: python3 -m pastrit.startup ramps|power_up", file=sys.stderr)
+        print("usage: python3 -m pastrit.startup ramps|power_up|ready", file=sys.stderr)
         return 2
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     try:

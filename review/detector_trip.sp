@@ -2,8 +2,8 @@
 
 * a fall of 1.8 to 1.3 V in 1 us from a settled bias with READY high, then slow
 * ramps up and down at 5 mV/us for the trip points, read on the detector's
-* output SLOW at half the supply
-vdd vdd_source 0 pwl(0 1.8 1u 1.8 2u 1.3 4u 1.3 104u 1.8 114u 1.8 214u 1.3)
+* output SLOW at half the supply; the bias starts at the corner's supply
+vdd vdd_source 0 pwl(0 {vdd} 0.5u {vdd} 0.7u 1.8 1u 1.8 2u 1.3 4u 1.3 104u 1.8 114u 1.8 214u 1.3)
 rvdd vdd_source vdd 1
 xbias vdd 0 vbn vbt vbc ready trim_bias
 cready ready 0 3f

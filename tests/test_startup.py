@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from pastrit.spice import SimulationError
-from pastrit.startup import (early_trits, first_high, main, power_up, settled_at, trit_instants,
-                             value_at)
+from pastrit.startup import (early_trits, first_high, main, power_up, ready, settled_at,
+                             trit_instants, value_at)
 
 
 def exponential(final, delay, tau, stop=20e-6, step=10e-9):
@@ -159,3 +159,59 @@ def test_missing_supply_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     assert main(["ramps"]) == 1
+
+
+def ready_file(path, ready_at=None, fall_at=None, stop=30e-6, supply=1.8, trim_level=0.02):
+    time = np.arange(0, stop + 0.5e-9, 10e-9)
+    vdd = np.minimum(time / 1e-6, 1) * supply
+    level = np.zeros_like(time)
+    if ready_at is not None:
+        level = np.where(time >= ready_at, supply, 0.0)
+    if fall_at is not None:
+        level = np.where(time >= fall_at, 0.0, supply)
+    trim = np.full_like(time, trim_level)
+    low = np.zeros_like(time)
+    columns = [vdd, level, trim, low, low, low, level]
+    rows = [" ".join(f"{t:.9e} {values[index]:.5f}" for values in columns)
+            for index, t in enumerate(time)]
+    (path / "ready_start.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_ready_time_counts_from_the_end_of_the_ramp(tmp_path):
+    ready_file(tmp_path, ready_at=7.5e-6)
+    figures = ready(tmp_path, 1.8)
+    assert figures["ready_us"] == pytest.approx(6.5, abs=0.011)
+    assert figures["ready_missing"] == 0
+    assert figures["trim_end_v"] == pytest.approx(0.02)
+    ready_file(tmp_path, ready_at=3.25e-6)
+    assert ready(tmp_path, 1.8)["ready_us"] == pytest.approx(2.25, abs=0.011)
+
+
+def test_ready_that_never_rises_is_missing(tmp_path):
+    ready_file(tmp_path)
+    figures = ready(tmp_path, 1.8)
+    assert figures["ready_missing"] == 1
+    assert figures["ready_us"] == float("inf")
+
+
+def test_ready_that_only_falls_is_missing(tmp_path):
+    ready_file(tmp_path, fall_at=5e-6)
+    assert ready(tmp_path, 1.8)["ready_missing"] == 1
+
+
+def test_ready_below_half_the_supply_is_missing(tmp_path):
+    ready_file(tmp_path, ready_at=5e-6, supply=1.8)
+    assert ready(tmp_path, 4.0)["ready_missing"] == 1
+    assert ready(tmp_path, 1.62)["ready_missing"] == 0
+
+
+def test_ready_record_cut_short_or_garbled_fails(tmp_path, monkeypatch):
+    ready_file(tmp_path, ready_at=5e-6, stop=20e-6)
+    with pytest.raises(SimulationError):
+        ready(tmp_path, 1.8)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    (tmp_path / "ready_start.txt").write_text("0 1 0 1 0 1 0 1 0 1 0 1 0 x\n")
+    assert main(["ready"]) == 1
+    (tmp_path / "ready_start.txt").unlink()
+    assert main(["ready"]) == 1
