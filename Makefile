@@ -10,7 +10,7 @@ RTL := rtl/trit_encoder.sv
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LAYOUTS := build/layout/comparator.gds build/layout/comparator.spice
 
-.PHONY: all netlist layout rtl test logic-reset signoff signoff-comparator signoff-pastrit ci review drift-mismatch common-mode-mismatch clean
+.PHONY: all netlist layout rtl test logic-reset signoff signoff-comparator signoff-pastrit ci review drift-mismatch common-mode-mismatch ready-mismatch clean
 
 all: netlist layout rtl
 
@@ -116,12 +116,17 @@ review: all
 	signoff sim review/supply_dip.toml supply_dip --corner tt,ss_cold,ff_hot -j 3
 
 # trimmed drift over mismatch, at the four extremes of temperature and supply,
-# and the common-mode shift over mismatch; doc/mismatch.rst records both
+# and the common-mode shift over mismatch; doc/mismatch.rst records them
 drift-mismatch: all
 	signoff sim review/mismatch.toml drift
 
 common-mode-mismatch: all
 	signoff sim review/mismatch.toml common_mode
+
+# READY start-up and the supply detector's trip over mismatch at the corners and
+# temperatures that the CI rows leave out
+ready-mismatch: all
+	signoff sim review/mismatch.toml ready_start detector_trip
 
 clean:
 	rm -rf build

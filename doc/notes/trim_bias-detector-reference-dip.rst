@@ -23,9 +23,11 @@ ramp at ff_hot, 0.9 us before the currents settled, because the ready delay
 charges from a copy of the overshooting core current.
 
 C6 is now 9 by 9 um (about 0.16 pF, a time constant near 0.6 us). The falling
-delay is 72 to 82 ns over the corners, against 55 to 66 ns with 0.29 pF, and
-READY comes after the currents have settled at every corner of the start-up
-bench (see the supply detector note).
+delay was then 72 to 82 ns over the corners, against 55 to 66 ns with 0.29 pF,
+and READY came after the currents had settled at every corner of the start-up
+bench. SG is now fed from a replica of the core branch, whose drain junction
+lets SG sag on a fast fall, and the falling delay is 53 to 114 ns (notes
+Supply detector and Supply detector trip over mismatch).
 
 The figures come from the detector_trip review deck of the trim bias alone,
 the start-up bench and transients of the start-up bench's deck with the

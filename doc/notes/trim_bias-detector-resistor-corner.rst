@@ -15,9 +15,12 @@ also cancel best with the ratio of R4 to R1.
 The first placement (R4 3510 um, hysteresis 11 to 24 mV) put the rising trip
 at 1.633 V at ss_cold_rc_low, above the 1.62 V operating supply. R4 was
 shortened to 3290 um and the hysteresis device lengthened from L 4 to L 8 um,
-which brings the rising trip to 1.603 V there. The spread then costs the
-falling trip at the other corners, which ends at 1.550 V at tt and 1.528 V at
-ff_hot_rc_high.
+which brought the rising trip to 1.603 V there. The spread then cost the
+falling trip at the other corners, which ended at 1.550 V at tt and 1.528 V at
+ff_hot_rc_high. With SG now fed from a replica of the core branch, R4 is
+3110 um, and the rising trip at ss_cold_rc_low is 1.571 V (note Supply
+detector trip over mismatch).
 
 The figures come from the detector_trip review deck of the trim bias alone at
-tt, ss_cold, ff_hot and the crossed corners of the trim bias, on the schematic.
+tt, ss_cold, ff_hot and the crossed corners of the trim bias, on the schematic,
+with the earlier copy of the core current into R4 unless they name the replica.

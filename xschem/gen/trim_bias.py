@@ -2,7 +2,7 @@ from sheet import NFET, NFET_LVT, PFET, Sheet, target
 
 R1_L = 360
 R2_L = 1650
-R4_L = 3290
+R4_L = 3110
 
 # start-up pull-up, devices in series
 PULL_UP_STAGES = 4
@@ -72,12 +72,12 @@ def trim_bias(path):
     s.mim("VBT", "VSS", 12, 12, "kickback decoupling", "C3")
 
     # vbt start-up drive
-    # trim is high while the sink carries less than 0.85 of a 24th of the vbt current; the
-    # threshold is set by the sink's length, because narrower copies of the sources drift
-    s.mos(PFET, "TRIM", "VP", "VDD", "VDD", 2.16, 4, 1, "a 24th of the ptat share", "M40")
-    s.mos(PFET, "TRIM", "DY", "VDD", "VDD", 2, 0.5, 2, "a 24th of the ctat share", "M41")
-    s.mos(NFET, "TRIM", "VBT", "VSS", "VSS", VBT_FINGER_W, 3.4, 1,
-          "one finger of m13 at l 3.4, so 1 / 0.85 of its share", "M42")
+    # trim stays high until vbt carries half its final current; both sides are whole
+    # fingers of the devices they copy, so the ratio of two holds over mismatch
+    s.mos(PFET, "TRIM", "VP", "VDD", "VDD", 4.32, 4, 2, "a 12th of the ptat share", "M40")
+    s.mos(PFET, "TRIM", "DY", "VDD", "VDD", 4, 0.5, 4, "a 12th of the ctat share", "M41")
+    s.mos(NFET, "TRIM", "VBT", "VSS", "VSS", round(4 * VBT_FINGER_W, 2), 4, 4,
+          "four fingers of m13, twice the sources' share", "M42")
     nand(s, "KICK_T", "TRIM", "UP", "KT", "drive on while trim is short and the core runs",
          ["M43", "M44", "M45", "M46"])
     s.mos(PFET, "VBT", "KICK_T", "VDD", "VDD", 1, 1, 1, "brings the slice gates up, 10 to 40 ua", "M47")
@@ -93,7 +93,7 @@ def trim_bias(path):
 
     # vbc start-up drive
     s.mos(PFET, "CASC", "VP", "VDD", "VDD", 2, 4, 1, "half of one stack finger's current", "M50")
-    s.mos(NFET_LVT, "CASC", "STACK", "VSS", "VSS", 2, 1.7, 1, "one finger of m16 at l 1.7, so 0.85 of half its current", "M51")
+    s.mos(NFET_LVT, "CASC", "STACK", "VSS", "VSS", 2, 1.7, 1, "one finger of m16 at l 1.7, twice m50 once vbc settles", "M51")
     nand(s, "KICK_C", "CASC", "UP", "KC", "drive on while vbc is short and the core runs",
          ["M53", "M54", "M55", "M56"])
     s.mos(PFET, "VBC", "KICK_C", "VDD", "VDD", 0.42, 2, 1, "brings the cascode gates up", "M57")
@@ -109,8 +109,16 @@ def trim_bias(path):
     # supply detector
     # m74 has the supply on its source and sg, i_n on r4 to ground, on its gate, so no
     # resistor degenerates it; the trip is its vsg plus a ptat drop that is nearly free of
-    # the resistor corner
-    s.mos(PFET, "SG", "VP", "VDD", "VDD", 8, 4, 4, "i_n into the trip resistor", "M70")
+    # the resistor corner. sg takes its current from a replica of the m2 branch, because
+    # a copy of the mirror diode m3 carries m3's own mismatch into the trip twice
+    s.mos(NFET, "SD", "VG", "SRC2", "VSS", 32, 4, 8, "replica of m2, carries the core current", "M71")
+    s.resistor("SRC2", "VSS", "VSS", R1_L, "replica of r1", "R5")
+    s.mos(PFET, "SD", "SD", "VDD", "VDD", 8, 16, 4, "replica mirror, long for matching", "M72")
+    s.mos(PFET, "SG", "SD", "VDD", "VDD", 8, 16, 4, "i_n into the trip resistor", "M73")
+
+    # the long mirror's gates would hold sg near ground, and the supply read good, for
+    # microseconds after power-up, so the mirror is held on while the core is off
+    s.mos(NFET, "SD", "SU", "VSS", "VSS", 0.42, 0.15, 1, "mirror on while the core is off", "M76")
     s.mim("SG", "VSS", 9, 9, "holds sg through the current dip of a falling supply", "C6")
     s.resistor("SG", "VSS", "VSS", R4_L, "ptat part of the trip, same type as r1", "R4")
     s.mos(PFET, "SOK", "SG", "VDD", "VDD", 5, 0.5, 1, "vsg of the trip, weak inversion at 2 i_n", "M74")
