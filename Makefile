@@ -116,7 +116,7 @@ review: all
 	signoff sim review/supply_dip.toml supply_dip --corner tt,ss_cold,ff_hot -j 3
 
 # trimmed drift over mismatch, at the four extremes of temperature and supply,
-# and the common-mode shift over mismatch; doc/mismatch.rst records them
+# and the common-mode shift over mismatch; Figures over mismatch records them
 drift-mismatch: all
 	signoff sim review/mismatch.toml drift
 
@@ -124,7 +124,7 @@ common-mode-mismatch: all
 	signoff sim review/mismatch.toml common_mode
 
 # READY start-up and the supply detector's trip over mismatch at the corners and
-# temperatures that the CI rows leave out
+# temperatures that the CI rows leave out; Figures over mismatch records them
 ready-mismatch: all
 	signoff sim review/mismatch.toml ready_start detector_trip
 

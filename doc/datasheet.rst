@@ -64,17 +64,32 @@ INVALID = (QA and QA_N) or (QB and QB_N) or not DEC_A or not DEC_B or not
 READY, and it forces both trit outputs low. Either comparator may hold the
 positive threshold.
 
-READY comes from the trim bias. It rises 6.6 us after a 1 us supply ramp at
-tt and 4.3 us at ff_hot (startup bench, schematic, clean-clone run of commit
-902d93a), once the core current is
-present, both the slice gate bias VBT and the cascode bias VBC carry at least
-0.85 of their final currents, and the supply is above the rising trip point of
-the bias's supply detector (1.54 to 1.60 V over the corners, 8 to 12 mV above
-its falling trip). At ss_cold, at 1.62 V, it rises more than 9.9 us after the
-ramp, which is listed as open. READY falls when any of these is lost, and 72 to 82 ns after the supply
-falls through the falling trip (1.53 to 1.60 V) at 0.5 V/us. During a slow
-supply ramp (100 us) READY rises at 1.64 V at tt, 1.62 V at ff_hot, and 3.7 us
-after the ramp at ss_cold.
+READY comes from the trim bias. It is held low until the core current is
+present, the slice gate bias VBT and the cascode bias VBC each carry about half
+of their final currents, and the supply is above the rising trip of the
+bias's supply detector, and it rises 3 to 6 us after the last of these, once
+the currents have settled. After a 1 us supply ramp it rises 6.5 us after the
+ramp at tt and 4.3 us at ff_hot. At ss_cold, at 1.62 V, it rises more than
+9.9 us after the ramp, which is listed as open. On a 100 us ramp it rises at
+1.60 V at tt, 1.57 V at ff_hot and 1.65 us after the ramp at ss_cold. On ten
+fixed-seed mismatch samples READY rose on every die at tt and ss_cold
+(ready_start bench), and at ff_hot and both ends of the supply range (review
+runs, Figures over mismatch).
+
+Over the same samples the detector's rising trip lies between 1.49 and 1.57 V
+at tt, ss_cold and ff_hot (detector_trip bench), so READY rises at every
+supply of the operating range. The falling trip is 12 to 16 mV lower, at
+1.47 V or more at those corners. The start-up, ready_start and detector_trip
+figures come from the clean-clone run of commit a3f7b2f, schematic with
+extracted comparators. READY falls when any of its conditions is lost, and 53
+to 114 ns after the supply falls through the falling trip at 0.5 V/us
+(detector_trip review deck, nominal devices). READY high therefore shows that
+the bias is up and that the supply has not stayed below 1.47 V for longer
+than that delay. It does not show that the front end
+still decodes below 1.62 V. At ss_cold the front end stopped decoding at a
+static supply of 1.535 V (earlier phase generator and detector), above the
+falling trip of most dice, so there READY can stay high while trits are read
+wrong.
 DEC alone cannot flag a front end below its supply range, because the latches
 and DEC read decided at supplies where the sampling networks do not yet work.
 

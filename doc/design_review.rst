@@ -40,8 +40,7 @@ repeated since unless a figure names a later run.
        to 0.95 at 125 C at codes 64 and 192 (trim_curve, tt, schematic, LVT
        cascode stack). ``make drift-mismatch`` on 10 dies at the four
        extremes of temperature and supply: nine dies within 6.0 mV, one at
-       9.75 mV at -40 C and 1.62 V (Trimmed drift and common-mode shift over
-       mismatch).
+       9.75 mV at -40 C and 1.62 V (Figures over mismatch).
    * - R2
      - Slice drain capacitance on the integrating nodes reverses the trim at
        high codes.
@@ -212,19 +211,21 @@ repeated since unless a figure names a later run.
        a 0.91 V supply before the bias has started.
      - serious
      - VBT and VBC each get a start-up drive, a PMOS that a current detector
-       turns on while its branch carries less than 0.85 of its share.
+       turns on while its branch carries less than half of its share.
        READY rises 3 to 6 us after the core current is present, both
        detectors are satisfied and a supply detector in the bias reads the
-       supply above its trip point (1.51 to 1.53 V), and the encoder holds
-       INVALID while READY is low.
+       supply above its trip point, and the encoder holds INVALID while
+       READY is low.
      - startup row on the slice current behind a cascode on VBC, and its
        ready_before_settled count; power_up bench, trits registered valid
        before the slice current settles.
      - bias_startup is met (above). READY rises after the currents have
        settled after every ramp at every corner (ready_before_settled 0 at
-       tt, ss_cold and ff_hot, ``signoff sim``, schematic). On the 100 us
-       ramp it rises at 1.60 V at tt, 1.59 V at ff_hot and 0.55 us after the
-       ramp at ss_cold, and after the 1 us ramp within 8.2 us.
+       tt, ss_cold and ff_hot, clean-clone run of commit a3f7b2f,
+       schematic). On the 100 us ramp it rises at 1.60 V at tt, 1.57 V at
+       ff_hot and 1.65 us after the ramp at ss_cold, and after the 1 us ramp
+       within 6.5 us at tt and ff_hot and later than 9.9 us at ss_cold
+       (listed as pending).
        The power_up bench (2 us ramp, clock from the start, no reset pulse,
        codes 144 and 97 on the ramping supply) registers no valid trit in
        its 5 us at any corner, so no trit reads valid before the slice
@@ -293,12 +294,12 @@ repeated since unless a figure names a later run.
        power-up, one transient per threshold, offset samples without the
        encoder and trim path.
      - the README's run-time table.
-     - Missed. The start-up bench takes about 10 s a corner and its fault
+     - Met. The start-up bench takes about 10 s a corner and its fault
        reruns only that, and the pattern and power_up benches replay the
-       encoder after the transient, but the clean-clone run of .ci/run of
-       commit e03f3a6 took 36.7 minutes on 8 cores and 218 CPU minutes, and
-       the supply_step runs took 9.5 to 10.5 minutes with eight runs at
-       once. Listed as pending.
+       encoder after the transient. The clean-clone run of .ci/run of
+       commit a3f7b2f took 16.6 minutes on 8 cores and 102 CPU minutes, and
+       its longest run 3.7 minutes. The runs of commits e03f3a6 and 902d93a
+       took 218 and 258 CPU minutes on the machines of their time.
    * - R19
      - The schematics are written by scripts, not drawn.
      - moderate
@@ -367,9 +368,11 @@ repeated since unless a figure names a later run.
        of 2,000 periods at the three corners and the four crossed corners;
        the pattern transient's deck at tt with each divider and solver
        setting; phase_edges at tt, ss_cold and ff_hot.
-     - Met. In the clean-clone run of commit 902d93a none of the 60 runs of
-       the whole-circuit benches swapped at a rising edge, and every falling
-       edge in them (22 to 156 a run) carried exactly one swap. Pattern: 0
+     - Met. In the clean-clone runs of commits 902d93a and a3f7b2f none of
+       the 60 runs of the whole-circuit benches swapped at a rising edge,
+       and every falling edge in them (22 to 156 a run) carried exactly one
+       swap, but for the first edge of one drift transient in the later run
+       (listed as pending). Pattern: 0
        errors of 100 at tt, ss_cold and ff_hot; trimmed_drift at its worst
        condition (tt, -40 C, 1.62 V): 6.38 mV. The phase generator alone swapped once after every
        falling edge and never at a rising edge over 2,000 periods at a 1 ns
@@ -389,27 +392,43 @@ repeated since unless a figure names a later run.
        reference (the core current on a resistor of the core's type) on its
        gate, compared with two core currents, with hysteresis and a NAND
        that also holds it low while the core is off (note Supply detector).
-       Its falling trip lies above the lowest static supply at which the
-       front end decodes, found at each corner.
+       Its falling trip lay above the lowest static supply at which the
+       front end decodes at each corner until R47, which gave that margin
+       up at ss_cold for the supply range.
      - the lowest_supply review run at tt, ss_cold and ff_hot; the
        detector_trip review deck at five corners; the supply_dip review run
        at tt, ss_cold and ff_hot; bias_startup, ready_after_settling and
        power_up_early_trits.
-     - Met. The front end decodes down to 1.43 V at tt, 1.535 V at ss_cold
-       and 1.325 V at ff_hot (static supply, schematic with extracted
-       comparators). The rising trip is 1.541 to 1.603 V and the falling
-       trip 1.528 to 1.595 V over the corners, with 8 to 12 mV of
-       hysteresis, and READY falls 72 to 82 ns after the falling trip at
-       0.5 V/us (detector_trip review runs on the trim bias of commit
-       69ced0b, schematic; supply dip runs of commit 902d93a). In the supply dip READY fell at 1.509, 1.530 and 1.520 V,
+     - Met at tt and ff_hot, missed at ss_cold. The front end decodes down
+       to 1.43 V at tt, 1.535 V at ss_cold and 1.325 V at ff_hot (static
+       supply, schematic with extracted comparators, earlier divider and
+       detector). With the replica-fed detector (R47) the rising trip is
+       1.490 to 1.571 V and the falling trip 1.478 to 1.562 V over the
+       corners without mismatch, and READY falls 53 to 114 ns after the
+       falling trip at 0.5 V/us, at 1.512 V at ss_cold (detector_trip review
+       runs, schematic). In the supply dip of commit 902d93a, with the
+       earlier detector, READY fell at 1.509, 1.530 and 1.520 V,
        INVALID stayed high through the dip, no trit read valid below the
        floor, and all symbols after READY's return decoded (note Supply dip
        through the whole front end). Eight trits at each corner were
        sampled while the supply moved within its range, and three of them
        read wrong; that is the supply slope of R45, counted apart. READY
-       comes later after a fast ramp at ss_cold than before (not within the
-       start-up bench's 9.9 us window, against 8.2 us), and is listed as
-       pending.
+       comes later after a fast ramp at ss_cold than the start-up bench's
+       9.9 us window, and is listed as pending.
+   * - R46
+     - READY never rose on one die in ten: the trim-current detector's 15 %
+       margin lay inside its copies' mismatch.
+     - serious
+     - Whole-finger copies at a ratio of two.
+     - ready_start row.
+     - Met, every die at tt and ss_cold.
+   * - R47
+     - The supply detector's rising trip exceeded 1.62 V on two dice in ten
+       at ss_cold.
+     - serious
+     - SG fed from a replica of the core branch; trip lowered.
+     - detector_trip row.
+     - Met, at most 1.569 V.
 
 Crossed corners of the trim bias
 --------------------------------
@@ -432,38 +451,40 @@ counted from the end of each ramp.
      - ready_before_settled
      - phase margin (deg)
    * - ss, 1.98 V, -40 C, R and C high
-     - 3.72
-     - 8.92
-     - -13.96
+     - 3.64
+     - 8.74
+     - -15.67
      - 0
      - 83.5
    * - ff, 1.62 V, 125 C, R and C low
-     - 3.13
-     - 6.13
-     - -0.46
+     - 3.03
+     - 5.33
+     - -3.70
      - 0
      - 79.5
    * - ss, 1.62 V, -40 C, R and C low
-     - 3.28
-     - 7.68
-     - 2.55
+     - 3.19
+     - 6.37
+     - 0.45
      - 0
      - 82.1
    * - ff, 1.98 V, 125 C, R and C high
-     - 3.58
-     - 7.18
-     - -17.65
+     - 3.52
+     - 7.12
+     - -20.31
      - 0
      - 80.7
 
 bias_startup (10 us) and bias_loop_stability (45 degrees) hold at every
-crossed corner. The start-up columns come from the startup bench with the
-present supply detector (note Supply detector), and the phase margins from the
-stability bench with the earlier detector, which is outside the Vgs/R loop.
-With the earlier detector READY rose on the 100 us ramp at ss with 1.98 V and
--40 C before the tail and slice currents came within 5 % of their final values
-(ready_before_settled 1). With the present detector READY rises after them at
-all four corners, and the cause was not traced further.
+crossed corner. Both come from the trim bias with the replica-fed supply
+detector (note Supply detector). With an earlier detector READY rose on the
+100 us ramp at ss with 1.98 V and -40 C before the tail and slice currents
+came within 5 % of their final values (ready_before_settled 1). With the
+present detector READY rises after them at all four corners. Over ten
+mismatch samples the rising trip of the supply detector stays at or below
+1.600 V at the crossings of temperature and of the passive corner against
+the process, and READY rises on every die at both crossed supplies (Figures
+over mismatch).
 
 Crossed corners of the comparator and the front end
 ---------------------------------------------------

@@ -1,11 +1,14 @@
-Trimmed drift and common-mode shift over mismatch
-=================================================
+Figures over mismatch
+=====================
 
 The trimmed_drift and common_mode_shift rows are judged without mismatch. The
 review configuration ``review/mismatch.toml`` repeats them on fixed-seed
 mismatch samples of the whole front end (extracted comparators, the other
-cells from their schematics), with the LVT cascode stack in the trim bias.
-Sample k uses seed k at every condition, so each sample is one die.
+cells from their schematics), with the LVT cascode stack in the trim bias. It
+also runs the ready_start and detector_trip benches, whose rows in CI hold ten
+samples at the typical and the locked corners, at the supplies, temperatures
+and passive corners that those rows leave out. Sample k uses seed k at every
+condition, so each sample is one die.
 
 Trimmed drift
 -------------
@@ -65,3 +68,59 @@ Sample  TRIMA  TRIMB  A at -200,      B at -200,      shift
 Every die meets the row, the worst at 1.75 mV against 1.5 mV without
 mismatch (clean-clone run, tt). Both comparators move outward at -200 mV and
 inward at +200 mV on every die, as they do without mismatch.
+
+READY start-up and the supply detector's trip
+---------------------------------------------
+
+``make ready-mismatch`` (``signoff sim review/mismatch.toml ready_start
+detector_trip``) runs both benches on ten dice, with the trim bias whose supply
+detector takes its reference current from a replica of the core branch. The
+ready_start bench powers the trim bias from zero in 1 us with both extracted
+comparators on its outputs and the clock running, and reads READY up to 29 us
+after the ramp. READY rose on every die at every condition, at these times
+after the ramp (in us):
+
+========================== =============
+Condition                  READY
+========================== =============
+tt, 1.8 V, 27 C            5.95 to 6.69
+ss_cold                    9.26 to 10.51
+ff_hot                     4.10 to 4.52
+tt, 1.62 V, 27 C           6.78 to 7.55
+tt, 1.98 V, 27 C           5.65 to 6.40
+ss, 1.98 V, -40 C          7.86 to 9.10
+ff, 1.62 V, 125 C          5.10 to 5.62
+========================== =============
+
+The tt and ss_cold lines come from the ready_start_mismatch row in the
+clean-clone run of commit a3f7b2f. On the trim bias before that change, READY never rose
+on sample 10 at tt and on samples 1, 4 and 10 at ss_cold.
+
+The detector_trip bench settles the bias at 1.98 V and reads the trips while
+the supply falls to 1.40 V and rises again at 10 mV/us. The trip does not
+depend on the corner's supply, so the conditions differ in process,
+temperature and passives only (trips in V, sigma in mV):
+
+=============================== ============== ============== =======
+Condition                       Rising trip    Falling trip   Sigma
+=============================== ============== ============== =======
+tt, 27 C                        1.490 to 1.542 1.476 to 1.528 15.5
+ss_cold                         1.516 to 1.569 1.503 to 1.557 16.0
+ff_hot                          1.486 to 1.539 1.472 to 1.525 15.6
+ss, 125 C, R and C high         1.518 to 1.571 1.504 to 1.557 16.2
+ff, -40 C, R and C low          1.483 to 1.536 1.470 to 1.523 16.4
+tt, -40 C                       1.499 to 1.551 1.485 to 1.539 16.5
+tt, 125 C                       1.501 to 1.553 1.486 to 1.539 16.1
+ss, -40 C, R and C low          1.539 to 1.591 1.528 to 1.581 16.3
+ss, 125 C, R and C low          1.547 to 1.600 1.534 to 1.587 15.9
+ff, 125 C, R and C high         1.458 to 1.511 1.443 to 1.496 16.3
+=============================== ============== ============== =======
+
+The sigma is that of the rising trip over the ten dice. The rising trip stays
+below 1.62 V on every die at every condition, at most 1.600 V with the
+resistors low at ss and 125 C. The hysteresis is 12 to 16 mV at 10 mV/us. The
+first three lines come from the detector_trip_mismatch row in the clean-clone
+run of commit a3f7b2f.
+On the detector before the change the rising trip reached 1.632 V (ss_cold,
+sample 1). The review runs took 44 CPU minutes for ready_start (50 runs) and
+17 for detector_trip (70 runs).

@@ -46,8 +46,7 @@ delay runs from the supply crossing the falling trip to READY below half the
 supply on a fall of 1.8 to 1.3 V in 1 us, with READY high and the bias settled
 before the fall. The resistor corner sets most of the spread between corners
 (note Supply detector trip over the resistor corners), and mismatch adds a
-sigma of about 16 mV (Trimmed drift and common-mode shift over mismatch, and
-the detector_trip row).
+sigma of about 16 mV (Figures over mismatch, and the detector_trip row).
 
 While the supply is good the detector draws i_n in the replica, i_n in R4
 and 2 i_n through M74, about 0.8 uA at tt.

@@ -24,37 +24,38 @@ to 125 C. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-Figures from the last whole run, a clean clone of commit 902d93a running
+Figures from the last whole run, a clean clone of commit a3f7b2f running
 `.ci/run` (`signoff run` on `signoff/pastrit.toml` and
 `signoff/comparator.toml`, signoff 1.6c). The comparators are simulated from
 their extracted layout (Magic, capacitance only) and every other cell from its
 schematic, in transistors. Each cell is the worst value over that corner's
-conditions (temperature and supply where the row sets them). Rows marked open
-are listed in `signoff/pending`. `signoff/comparator.toml` ends SIGNOFF PASS.
-`signoff/pastrit.toml` ended SIGNOFF FAIL in that run, on common_mode_shift at
-ss_cold, which is now listed in `signoff/pending`, so the same figures would
-end SIGNOFF OPEN. The run was not repeated after that change to the list.
+conditions (temperature and supply where the row sets them, and the mismatch
+samples where the row has them). Rows marked open are listed in
+`signoff/pending`. `signoff/comparator.toml` ended SIGNOFF PASS and
+`signoff/pastrit.toml` SIGNOFF OPEN.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | decode_typical, trit errors | at most 0 | 0 | | | met |
 | decode, trit errors | at most 0 | 0 | 0 | 0 | met |
 | decode_symbols | at least 100 | 100 | 100 | 100 | met |
-| common_mode_shift (mV) | at most 3 | 1.63 | 3.13 | 1.50 | missed at ss_cold, open |
-| supply_step_shift (mV) | at most 3 | 1.41 | 2.72 | 0.56 | met |
-| offset_sigma_a, 30 samples (mV) | at most 8 | 3.95 | | | met |
-| offset_sigma_b, 30 samples (mV) | at most 8 | 3.69 | | | met |
-| trim_reach_positive (mV) | at least 50 | 57.1 | 65.3 | 55.1 | met |
+| common_mode_shift (mV) | at most 3 | 1.50 | 3.13 | 1.50 | missed at ss_cold, open |
+| supply_step_shift (mV) | at most 3 | 1.41 | 2.63 | 0.56 | met |
+| offset_sigma_a, 30 samples (mV) | at most 8 | 3.80 | | | met |
+| offset_sigma_b, 30 samples (mV) | at most 8 | 3.87 | | | met |
+| trim_reach_positive (mV) | at least 50 | 57.1 | 65.3 | 54.8 | met |
 | trim_reach_negative (mV) | at least 50 | 60.1 | 68.0 | 57.7 | met |
 | trimmed_drift (mV) | at most 8 | 6.38 | 4.50 | 3.00 | met |
 | input_noise, .noise estimate (mV) | at most 1.5 | 1.12 | 1.09 | 1.16 | met |
-| power (uW) | at most 50 | 42.8 | | | met |
-| energy_per_trit, stretch (pJ) | at most 2 | 4.28 | 2.97 | 8.15 | missed, gates nothing |
-| bias_startup (us) | at most 10 | 3.43 | 4.16 | 2.77 | met |
-| bias_loop_stability (deg) | at least 45 | 82.1 | 83.7 | 79.3 | met |
+| power (uW) | at most 50 | 43.3 | | | met |
+| energy_per_trit, stretch (pJ) | at most 2 | 4.33 | 3.01 | 8.24 | missed, gates nothing |
+| bias_startup (us) | at most 10 | 3.39 | 4.28 | 2.78 | met |
+| bias_loop_stability (deg) | at least 45 | 82.1 | 83.6 | 79.3 | met |
 | logic_reset, unknown outputs | at most 0 | 0 | | | met |
 | power_up_early_trits (own row) | at most 0 | 0 | 0 | 0 | met |
 | ready_after_settling (own row) | at most 0 | 0 | 0 | 0 | met |
+| ready_start_mismatch, dice without READY, 10 samples (own row) | at most 0 | 0 | 0 | | met |
+| detector_trip_mismatch, rising trip, 10 samples (own row, V) | at most 1.62 | 1.542 | 1.569 | 1.539 | met |
 | network swaps at a rising clock edge (eight own rows) | at most 0 | 0 | 0 | 0 | met |
 | comparator_decisions (comparator.toml) | at most 0 | 0 | 0 | 0 | met |
 | model_agreement, model_trit_error_rate | | | | | not built |
@@ -78,23 +79,35 @@ rising clock edge. The phase generator's divider is a master latch and a slave
 latch on non-overlapping phases (note Phase generator divider racing at the
 rising edge). The kit's standard-cell flop and latches were tried for it and
 not kept, because their state did not survive the whole-circuit time steps
-(note Missed divider toggles in the pattern transient). In the clean-clone run none of the 60 whole-circuit runs swapped at a rising
-edge, and every falling edge carried exactly one swap. The phase generator
+(note Missed divider toggles in the pattern transient). In the clean-clone
+run none of the 60 whole-circuit runs swapped at a rising edge, and every
+falling edge carried exactly one swap but one: the first falling edge after
+the reset in the threshold transient of the drift run at ff_hot, -40 C and
+1.98 V carried none, and the divider swapped at every edge after it (listed in
+`signoff/pending`). The phase generator
 alone did the same over 2,000 periods at a 1 ns step at the three locked and
 the four crossed corners (note Phase generator over 2,000 periods).
 
-The trim bias's supply detector trips at 1.541 to 1.603 V on a rising supply
-and 8 to 12 mV lower on a falling one over the locked and crossed corners, and
-READY falls 72 to 82 ns after the falling trip at 0.5 V/us (note Supply
-detector). The front end decodes at a static supply down to 1.43 V at tt,
-1.535 V at ss_cold and 1.325 V at ff_hot (note Lowest supply at which the
-front end decodes). Through a dip of the supply from 1.8 to 1.3 V and back
-with 1 us edges, at tt, ss_cold and ff_hot, no trit read valid below those
-levels and every symbol after READY's return decoded (note Supply dip through
-the whole front end). Trits sampled while the supply moves inside its range
-read its slope as signal, which the datasheet's supply section must bound and
-which is not built yet. After a 1 us ramp at ss_cold READY comes later than
-the start-up bench's window (see `signoff/pending`).
+The trim bias raises READY once its currents have settled and the supply is
+above the rising trip of its supply detector. Over ten fixed-seed mismatch
+samples READY rose on every die at tt and ss_cold (ready_start_mismatch), and
+the rising trip lies at 1.486 to 1.569 V at tt, ss_cold and ff_hot
+(detector_trip_mismatch), with the falling trip 12 to 16 mV lower. Outside
+CI, READY also rose on every die at ff_hot and at both ends of the supply
+range, and the rising trip stayed at or below 1.600 V at the crossings of
+temperature and of the passive corner against the process (Figures over
+mismatch). READY falls 53 to 114 ns after the falling trip at 0.5 V/us
+(note Supply detector). The front end decoded at a static supply down to
+1.43 V at tt, 1.535 V at ss_cold and 1.325 V at ff_hot, in a review run on an
+earlier divider and detector (note Lowest supply at which the front end
+decodes), so at ss_cold READY can stay high below the supply at which trits
+are read wrong. Through a dip of the supply from 1.8 to 1.3 V and back with
+1 us edges, at tt, ss_cold and ff_hot, no trit read valid below those levels
+and every symbol after READY's return decoded, with the earlier detector
+(note Supply dip through the whole front end). Trits sampled while the supply
+moves inside its range read its slope as signal, which the datasheet's supply
+section must bound and which is not built yet. After a 1 us ramp at ss_cold
+READY comes later than the start-up bench's window (see `signoff/pending`).
 
 The trim words found by the pattern bench were 159 and 95 at tt, 159 and 99 at ss_cold, and 163 and 96 at ff_hot (comparator A for
 +15 mV, comparator B for -15 mV). The planted start-up fault (the injector's
@@ -110,8 +123,9 @@ waveforms, which hides the registers' power-on state (see `signoff/pending`).
 Outside CI, ten fixed-seed mismatch samples of the front end at the four
 extremes of temperature and supply give a trimmed drift within 6.0 mV for
 nine dies and 9.75 mV for one, at -40 C and 1.62 V, and five samples give a
-common-mode shift of at most 1.75 mV at tt (doc/mismatch.rst). These were run
-before the present divider and supply detector and have not been repeated.
+common-mode shift of at most 1.75 mV at tt (Figures over mismatch). These
+were run before the present divider and supply detector and have not been
+repeated.
 
 ## Use
 
@@ -124,9 +138,11 @@ Run the tests and the whole sign-off, as CI does:
     make ci
 
 Repeat the trimmed drift and the common-mode shift on fixed-seed mismatch
-samples, outside CI (`review/mismatch.toml`, recorded in `doc/mismatch.rst`):
+samples, and READY's start-up and the supply detector's trip at the corners
+that CI leaves out, outside CI (`review/mismatch.toml`, recorded in Figures
+over mismatch):
 
-    make drift-mismatch common-mode-mismatch
+    make drift-mismatch common-mode-mismatch ready-mismatch
 
 `make ci` builds the netlists, the comparator's layout and its extracted
 netlist, and the encoder from source, runs the Python and
@@ -173,40 +189,38 @@ scipy) and the cocotb bench of the trim search are not built yet.
 Measured in the clean-clone run above, on 8 cores with `signoff run`
 scheduling the runs in parallel and both configurations running side by side,
 sharing the cores (6 for `signoff/pastrit.toml`, 2 for
-`signoff/comparator.toml`). That run shared the machine with seven
-phase_gen_long review runs and three supply_dip review runs for most of its
-length, up to about 18 simulations on 8 cores, so its run lengths are about
-twice what the run alone takes. A run is one corner, one temperature and
-supply point, or one mismatch sample. Run lengths are wall time from a run's
-first file to its last; the total CPU time is from `/usr/bin/time` around
-`.ci/run`.
+`signoff/comparator.toml`), with nothing else running on the machine. A run
+is one corner, one temperature and supply point, or one mismatch sample. Run
+lengths are wall time from a run's first file to its last; the total CPU time
+is from `/usr/bin/time` around `.ci/run`.
 
 | Bench | Runs | Longest run (min) | All runs (min) |
 |---|---|---|---|
-| pattern | 3 | 24.0 | 67.7 |
-| offset | 30 | 3.4 | 92.7 |
-| trim_range | 3 | 9.6 | 28.0 |
-| drift | 12 | 7.5 | 66.9 |
-| noise | 9 | 0.7 | 3.7 |
-| power | 3 | 6.1 | 17.5 |
-| common_mode | 3 | 22.5 | 63.8 |
-| supply_step | 3 | 21.8 | 62.6 |
-| startup | 3 | 0.4 | 1.1 |
-| power_up | 3 | 4.1 | 12.1 |
-| stability | 3 | 0.1 | 0.1 |
+| pattern | 3 | 3.7 | 10.2 |
+| offset | 30 | 0.6 | 16.1 |
+| trim_range | 3 | 1.7 | 4.8 |
+| drift | 12 | 1.4 | 15.1 |
+| noise | 9 | 0.2 | 0.9 |
+| power | 3 | 0.8 | 2.5 |
+| common_mode | 3 | 3.3 | 9.6 |
+| supply_step | 3 | 3.7 | 10.5 |
+| startup | 3 | 0.1 | 0.2 |
+| power_up | 3 | 0.9 | 2.5 |
+| stability | 3 | 0.0 | 0.0 |
 | logic_reset | 1 | 0.0 | 0.0 |
-| decide (comparator.toml), extracted layout | 3 | 11.8 | 31.5 |
-| startup, planted fault | 3 | under 0.5 | under 0.5 |
-| layout fault (comparator.toml) | 1 | 0.5 | 0.5 |
+| ready_start | 20 | 1.0 | 17.0 |
+| detector_trip | 30 | 0.2 | 6.7 |
+| decide (comparator.toml), extracted layout | 3 | 1.7 | 4.9 |
+| startup, planted fault | 3 | under 0.1 | under 0.1 |
+| layout fault (comparator.toml) | 1 | 0.1 | 0.1 |
 
-The whole
-of `.ci/run` took 72 minutes of wall time and 258 CPU minutes, against 218 in
-the run of commit e03f3a6, which ran alone. The added post steps and swap
-records, the pattern transient at 0.5 ns, the divider's extra devices and the
-sharing of the cores all add to it, and their parts were not separated. The
-run is over the 200 CPU minutes planned, and with the machine shared the
-pattern, common_mode, supply_step and decide runs took 11.8 to 24.0 minutes
-against the 10-minute cap. The budget is an open item in `signoff/pending`.
+The whole of `.ci/run` took 16.6 minutes of wall time and 102 CPU minutes,
+within the 200 CPU minutes planned, and no run took more than 3.7 minutes.
+Earlier clean-clone runs of commits e03f3a6 and 902d93a took 218 and 258 CPU
+minutes, with the pattern, common_mode and supply_step runs at 9.5 to 24
+minutes. They ran on the machines of their time, the later one shared with
+ten review runs, and the difference between those machines and this one was
+not measured.
 
 ## Layout of the repository
 
