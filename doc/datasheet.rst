@@ -83,7 +83,7 @@ supply of the operating range. The falling trip is 12 to 16 mV lower, at
 figures come from the clean-clone run of commit a3f7b2f, schematic with
 extracted comparators. READY falls when any of its conditions is lost, and 53
 to 114 ns after the supply falls through the falling trip at 0.5 V/us
-(detector_trip review deck, nominal devices). READY high therefore shows that
+(detector_trip review deck, schematic, nominal devices). READY high therefore shows that
 the bias is up and that the supply has not stayed below 1.47 V for longer
 than that delay. It does not show that the front end
 still decodes below 1.62 V. At ss_cold the front end stopped decoding at a

@@ -421,14 +421,14 @@ repeated since unless a figure names a later run.
      - serious
      - Whole-finger copies at a ratio of two.
      - ready_start row.
-     - Met, every die at tt and ss_cold.
+     - Met, every die at tt and ss_cold (run a3f7b2f).
    * - R47
      - The supply detector's rising trip exceeded 1.62 V on two dice in ten
        at ss_cold.
      - serious
      - SG fed from a replica of the core branch; trip lowered.
      - detector_trip row.
-     - Met, at most 1.569 V.
+     - Met, at most 1.569 V (run a3f7b2f).
 
 Crossed corners of the trim bias
 --------------------------------

@@ -128,10 +128,10 @@ def ready(folder, supply):
     """READY after the supply ramp of the ready_start bench, and the detector nodes at its end.
 
     A die on which READY has not risen by the end of the run counts as missing."""
-    time, (vdd, ready_level, trim, casc, slow, su, delay) = read_columns(
+    time, (_, ready_level, trim, casc, slow, su, delay) = read_columns(
         folder / "ready_start.txt", 7)
     ramp_end, stop = READY_START
-    if not time or time[-1] < stop * (1 - 1e-6):
+    if time[-1] < stop * (1 - 1e-6):
         raise SimulationError(f"the record ends before {stop * 1e6:g} us")
     raised = first_high(time, ready_level, 0.5 * supply, ramp_end, stop)
     figures = {

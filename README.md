@@ -101,7 +101,7 @@ mismatch). READY falls 53 to 114 ns after the falling trip at 0.5 V/us
 1.43 V at tt, 1.535 V at ss_cold and 1.325 V at ff_hot, in a review run on an
 earlier divider and detector (note Lowest supply at which the front end
 decodes), so at ss_cold READY can stay high below the supply at which trits
-are read wrong. Through a dip of the supply from 1.8 to 1.3 V and back with
+are read wrong (listed in `signoff/pending`). Through a dip of the supply from 1.8 to 1.3 V and back with
 1 us edges, at tt, ss_cold and ff_hot, no trit read valid below those levels
 and every symbol after READY's return decoded, with the earlier detector
 (note Supply dip through the whole front end). Trits sampled while the supply
