@@ -68,7 +68,10 @@ READY comes from the trim bias. It is held low until the core current is
 present, the slice gate bias VBT and the cascode bias VBC each carry about half
 of their final currents, and the supply is above the rising trip of the
 bias's supply detector, and it rises 3 to 6 us after the last of these, once
-the currents have settled. After a 1 us supply ramp it rises 6.5 us after the
+the currents have settled. READY can also be high at a supply below that trip,
+where the core runs but the detector's reference mirror is still off: at such
+a static supply it rises and stays high, and on a slow supply ramp it can
+pulse high below the trip. After a 1 us supply ramp it rises 6.5 us after the
 ramp at tt and 4.3 us at ff_hot. At ss_cold, at 1.62 V, it rises more than
 9.9 us after the ramp, which is listed as open. On a 100 us ramp it rises at
 1.60 V at tt, 1.57 V at ff_hot and 1.65 us after the ramp at ss_cold. On ten
@@ -83,13 +86,11 @@ supply of the operating range. The falling trip is 12 to 16 mV lower, at
 figures come from the clean-clone run of commit a3f7b2f, schematic with
 extracted comparators. READY falls when any of its conditions is lost, and 53
 to 114 ns after the supply falls through the falling trip at 0.5 V/us
-(detector_trip review deck, schematic, nominal devices). READY high therefore shows that
-the bias is up and that the supply has not stayed below 1.47 V for longer
-than that delay. It does not show that the front end
-still decodes below 1.62 V. At ss_cold the front end stopped decoding at a
-static supply of 1.535 V (earlier phase generator and detector), above the
-falling trip of most dice, so there READY can stay high while trits are read
-wrong.
+(detector_trip review deck, schematic, nominal devices). READY high shows
+that the bias is up, not that the supply is in its range. At ss_cold the
+front end stopped decoding at a static supply of 1.535 V (earlier phase
+generator and detector), above the falling trip of most dice, so there READY
+can stay high while trits are read wrong.
 DEC alone cannot flag a front end below its supply range, because the latches
 and DEC read decided at supplies where the sampling networks do not yet work.
 

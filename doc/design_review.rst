@@ -429,6 +429,13 @@ repeated since unless a figure names a later run.
      - SG fed from a replica of the core branch; trip lowered.
      - detector_trip row.
      - Met, at most 1.569 V (run a3f7b2f).
+   * - R48
+     - READY can be high below the detector's trip, where the replica mirror
+       is off and SG stays low.
+     - minor
+     - Documents narrowed: READY shows the bias up, not the supply in range.
+     - None.
+     - Documented; no row binds below 1.62 V.
 
 Crossed corners of the trim bias
 --------------------------------

@@ -2,8 +2,9 @@ Supply detector
 ===============
 
 The supply detector of the trim bias clears the ready delay and pulls READY
-low while the supply is below its trip point. M74, a PMOS of W 5 um and L 0.5
-um, has its source on VDD and its gate on SG, which carries the core current
+low while the supply is below its trip point and above the supply at which
+its reference mirror turns off (datasheet, READY paragraph). M74, a PMOS of
+W 5 um and L 0.5 um, has its source on VDD and its gate on SG, which carries the core current
 i_n into R4 to ground. M74 is compared at SOK with two VBN units (M75, 2 i_n),
 so the supply reads good once VDD exceeds SG plus the source-gate voltage of
 M74 at 2 i_n. R4 (3110 um) is of the core resistor's type, so SG is

@@ -89,7 +89,10 @@ alone did the same over 2,000 periods at a 1 ns step at the three locked and
 the four crossed corners (note Phase generator over 2,000 periods).
 
 The trim bias raises READY once its currents have settled and the supply is
-above the rising trip of its supply detector. Over ten fixed-seed mismatch
+above the rising trip of its supply detector. It can also raise READY at a
+supply below that trip, where the core runs but the detector's reference
+mirror is still off, so READY high shows that the bias is up, not that the
+supply is in its range. Over ten fixed-seed mismatch
 samples READY rose on every die at tt and ss_cold (ready_start_mismatch), and
 the rising trip lies at 1.486 to 1.569 V at tt, ss_cold and ff_hot
 (detector_trip_mismatch), with the falling trip 12 to 16 mV lower. Outside
